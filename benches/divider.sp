@@ -1,0 +1,32 @@
+Buffer and divider ratio
+
+.param fvco=2.9e9
+.param swing=0.45
+
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+
+* Tank sides at the smallest swing
+Vtankp tankp 0 sin({0.55*vdd} {swing} {fvco} 0 0 0)
+Vtankn tankn 0 sin({0.55*vdd} {swing} {fvco} 0 0 180)
+Rtankp tankp inp 150
+Rtankn tankn inn 150
+
+Xbuf vdd 0 inp inn outp outn buffer
+Xdiv vdd 0 outp div16 divider
+Cdiv div16 0 7f
+
+.control
+set num_threads=1
+* Run 19 output periods
+let fvco = @vtankp[sin][2]
+let tstop = 19 * 16 / fvco
+tran 2p $&tstop 0 4p
+
+* Average 16 output periods after the first
+meas tran tfirst when v(div16)=0.8 rise=2
+meas tran tlast when v(div16)=0.8 rise=18
+let div_ratio = (tlast - tfirst) * fvco / 16
+echo "div_ratio = $&div_ratio"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Gasket measurement package"""

@@ -1,0 +1,46 @@
+"""ngspice batch runner"""
+
+import os
+import re
+import shlex
+import subprocess
+from pathlib import Path
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+FAILURE = re.compile(
+    r"^\s*(error\b|.*\baborted\b|.*timestep too small|.*singular matrix"
+    r"|.*no such vector|.*is not available or has zero length"
+    r"|.*could not find a valid modelname|.*unknown subckt)", re.IGNORECASE)
+
+
+def control_block(lines):
+    body = ["set num_threads=1", *lines]
+    return ".control\n" + "\n".join(body) + "\n.endc\n"
+
+
+def run_ngspice(deck, workdir, name, ngspice="ngspice"):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+
+    # run in batch on one thread
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    command = [*shlex.split(ngspice), "-b", deck_path.name]
+    print(f"gasket: running {' '.join(command)} in {workdir}", flush=True)
+    result = subprocess.run(command, cwd=workdir, env=environment,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log_path.write_text(result.stdout)
+
+    # fail on exit status or any error line
+    if result.returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exited with {result.returncode}, see {log_path}")
+    bad = [line.strip() for line in result.stdout.splitlines() if FAILURE.match(line)]
+    if bad:
+        raise SimulationError(f"{deck_path}: ngspice reported {bad[0]!r}, see {log_path}")
+    return result.stdout

@@ -1,0 +1,26 @@
+* Fine-tune varactor pair
+
+* The gates are AC-coupled to the tank and biased from vgb, which sits one
+* replica Vgs above vmid. With vtune at 0.9 V the gate then rests at the C(V)
+* inflection, where the swing-averaged capacitance does not move with
+* amplitude and tank common-mode flicker is blocked by the coupling caps.
+.subckt varactor vdd vss outp outn vtune vgb
+
+* Coupling caps
+* About five times the varactor's largest capacitance, 1.25 pF each
+Xcc_p outp gate_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+Xcc_n outn gate_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* Gate bias
+* About 20 kOhm: small against the gate's leakage, large against the tank
+Xrb_p gate_p vgb vss sky130_fd_pr__res_high_po w=0.35 l=21
+Xrb_n gate_n vgb vss sky130_fd_pr__res_high_po w=0.35 l=21
+
+* Inversion varactors
+* Source, drain and body on vtune in an isolated p-well, so no body effect
+* moves the inflection. 30 um2 of gate gives about 40 MHz of tuning at the top
+* of the band.
+Xvar_p vtune gate_p vtune vtune sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.44 pd=71.64 ps=83.58
+Xvar_n vtune gate_n vtune vtune sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.44 pd=71.64 ps=83.58
+
+.ends

@@ -1,0 +1,21 @@
+* VCO top
+
+* Leaf blocks are cells of their own. Wire loads are estimates of the routing
+* between them and are removed from a port once its block is drawn.
+.subckt vco vdd vss iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16
+
+Xcore vdd vss vmid outp outn tail_bias b0 b1 b2 b3 b4 vco_core
+Xvaractor vdd vss outp outn vtune vgb varactor
+Xbias vdd vss iref en vmid tail_bias vgb bias
+Xinductor outp outn loss inductor
+Xbuffer vdd vss outp outn clk clk_dummy buffer
+Xdivider vdd vss clk div16 divider
+
+* Wire load estimates
+Cw_outp outp vss 15f
+Cw_outn outn vss 15f
+Cw_tail tail_bias vss 5f
+Cw_vgb vgb vss 10f
+Cw_clk clk vss 5f
+Cw_div div16 vss 5f
+.ends

@@ -1,0 +1,96 @@
+* VCO core: pair, tail and switched bank
+
+* Bank unit
+* One unit is a 19 fF differential step. Its switch is biased to vss while on
+* and to vmid while off through res_high_po, so an off switch never sees a
+* junction forward biased or more than vdd across any pair.
+.subckt bank_unit outp outn gate bias vss
+* 37 fF each side, 4.3 um square
+Xtop_p outp plate_p sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+Xtop_n outn plate_n sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+* 8 um keeps the branch Q near 40 at 2.4 GHz
+Xswitch plate_p gate plate_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* 100 kOhm, far above the MIM reactance so an off unit adds little loss
+Xbias_p plate_p bias vss sky130_fd_pr__res_high_po w=0.35 l=110
+Xbias_n plate_n bias vss sky130_fd_pr__res_high_po w=0.35 l=110
+.ends
+
+* Bank bias select
+* Drives a bit's bias line to vss when the bit is set and to vmid when it is clear.
+.subckt bank_select vdd vss vmid bit bias
+Xinv_n bit_n bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinv_p bit_n bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlow bias bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmid_n bias bit_n vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmid_p bias bit vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+.subckt vco_core vdd vss vmid outp outn tail_bias b0 b1 b2 b3 b4
+
+* Cross-coupled pair
+* Sized for the ss_cold stack at 1.62 V: about 0.13 V overdrive on each side
+* at 1.5 mA, with 0.1 V left for the tail.
+Xn_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+Xn_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+Xp_p outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+Xp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+
+* Tail mirror
+* 30 times the 20 um reference in the bias block gives 3 mA; long channel for
+* low flicker and a Vdsat near 0.1 V.
+Xtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+
+* Low-band tail segment
+* Adds 1 mA while b4 is set. The segment is switched at its drain, not its gate,
+* so that setting b4 draws no charge from the filtered tail_bias node.
+Xtail_b4 segment tail_bias vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+* 10 mV drop at 1 mA
+Xseg_switch tail b4 segment vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+
+* Fixed tank capacitance
+* Sets code 0 at vtune 1.5 V near 2.62 GHz. Two MIMs face opposite ways so
+* that each side carries one bottom plate.
+Xfixed_p outp outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+Xfixed_n outn outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+
+* Bank bias lines
+Xsel0 vdd vss vmid b0 bias0 bank_select
+Xsel1 vdd vss vmid b1 bias1 bank_select
+Xsel2 vdd vss vmid b2 bias2 bank_select
+Xsel3 vdd vss vmid b3 bias3 bank_select
+Xsel4 vdd vss vmid b4 bias4 bank_select
+
+* Bank, one instance per unit so that each draws its own mismatch
+Xb0u0 outp outn b0 bias0 vss bank_unit
+Xb1u0 outp outn b1 bias1 vss bank_unit
+Xb1u1 outp outn b1 bias1 vss bank_unit
+Xb2u0 outp outn b2 bias2 vss bank_unit
+Xb2u1 outp outn b2 bias2 vss bank_unit
+Xb2u2 outp outn b2 bias2 vss bank_unit
+Xb2u3 outp outn b2 bias2 vss bank_unit
+Xb3u0 outp outn b3 bias3 vss bank_unit
+Xb3u1 outp outn b3 bias3 vss bank_unit
+Xb3u2 outp outn b3 bias3 vss bank_unit
+Xb3u3 outp outn b3 bias3 vss bank_unit
+Xb3u4 outp outn b3 bias3 vss bank_unit
+Xb3u5 outp outn b3 bias3 vss bank_unit
+Xb3u6 outp outn b3 bias3 vss bank_unit
+Xb3u7 outp outn b3 bias3 vss bank_unit
+Xb4u0 outp outn b4 bias4 vss bank_unit
+Xb4u1 outp outn b4 bias4 vss bank_unit
+Xb4u2 outp outn b4 bias4 vss bank_unit
+Xb4u3 outp outn b4 bias4 vss bank_unit
+Xb4u4 outp outn b4 bias4 vss bank_unit
+Xb4u5 outp outn b4 bias4 vss bank_unit
+Xb4u6 outp outn b4 bias4 vss bank_unit
+Xb4u7 outp outn b4 bias4 vss bank_unit
+Xb4u8 outp outn b4 bias4 vss bank_unit
+Xb4u9 outp outn b4 bias4 vss bank_unit
+Xb4u10 outp outn b4 bias4 vss bank_unit
+Xb4u11 outp outn b4 bias4 vss bank_unit
+Xb4u12 outp outn b4 bias4 vss bank_unit
+Xb4u13 outp outn b4 bias4 vss bank_unit
+Xb4u14 outp outn b4 bias4 vss bank_unit
+Xb4u15 outp outn b4 bias4 vss bank_unit
+
+.ends

@@ -1,0 +1,325 @@
+// Band calibration testbench
+
+`timescale 1ps / 1fs
+
+module tb_band_cal;
+
+    parameter int SETTLE_CYCLES = 4;
+
+    localparam real REF_PERIOD_PS = 31250.0;
+    localparam real TANK_L = 2.0e-9;
+    localparam real CODE_STEP_C = 19.0e-15;
+    localparam real CODE0_FREQ = 2.62e9;
+    localparam real PI = 3.14159265358979;
+    localparam int TIMEOUT_CYCLES = 5000;
+
+    logic       clk_ref = 1'b0;
+    logic       rst_n;
+    logic       start = 1'b0;
+    logic       div_clk = 1'b0;
+    logic [2:0] window = 3'bx;
+    logic [9:0] target = 10'bx;
+    logic [4:0] band;
+    logic       done;
+    logic       busy;
+    logic       error;
+
+    // Packed copy of the outputs
+    // Icarus 13 returns 1 from $isunknown on some known concatenations,
+    // so unknown checks use this vector instead.
+    wire [7:0] outputs_now = {band, done, busy, error};
+
+    int failures = 0;
+    int unknown_outputs = 0;
+
+    band_cal #(.SETTLE_CYCLES(SETTLE_CYCLES)) dut (.*);
+
+    // Reference clock
+    always #(REF_PERIOD_PS / 2.0) clk_ref = ~clk_ref;
+
+    // Behavioural VCO
+    real vco_scale = 1.0;
+    real vco_code_c = CODE_STEP_C;
+    real vco_fixed = 0.0;
+    bit  vco_run = 1'b0;
+
+    function automatic real tank_c0();
+        return 1.0 / ((2.0 * PI * CODE0_FREQ) ** 2 * TANK_L);
+    endfunction
+
+    function automatic real vco_freq(input int code);
+        if (vco_fixed > 0.0)
+            return vco_fixed;
+        return vco_scale / (2.0 * PI * $sqrt(TANK_L * (tank_c0() + code * vco_code_c)));
+    endfunction
+
+    initial
+        forever begin
+            if (vco_run)
+                #(8.0e12 / vco_freq(band)) div_clk = ~div_clk;
+            else
+                @(posedge vco_run);
+        end
+
+    // Window helpers
+    function automatic int clamp_window(input int code);
+        return (code > 4) ? 4 : code;
+    endfunction
+
+    function automatic real window_time(input int code);
+        return (8 << clamp_window(code)) * REF_PERIOD_PS * 1.0e-12;
+    endfunction
+
+    function automatic int target_for(input real freq, input int code);
+        real counts;
+        counts = $floor(freq * window_time(code) / 16.0);
+        return (counts > 1023.0) ? 1023 : $rtoi(counts);
+    endfunction
+
+    function automatic real ideal_count(input int code, input int window_code);
+        return vco_freq(code) / 16.0 * window_time(window_code);
+    endfunction
+
+    function automatic real count_distance(input int code, input int window_code, input int goal);
+        real difference;
+        difference = ideal_count(code, window_code) - goal;
+        return (difference < 0.0) ? -difference : difference;
+    endfunction
+
+    // Gate and settle monitor
+    int   cycles_since_band = 0;
+    int   gate_length = 0;
+    int   gate_min = 0;
+    int   gate_max = 0;
+    int   settle_min = 0;
+    int   windows = 0;
+    int   band_moves_in_window = 0;
+    logic gate_before = 1'b0;
+    logic [4:0] band_before = '0;
+
+    task automatic clear_monitor();
+        gate_min = 1 << 30;
+        gate_max = 0;
+        settle_min = 1 << 30;
+        windows = 0;
+        band_moves_in_window = 0;
+    endtask
+
+    always @(posedge clk_ref) begin
+        if (band !== band_before) begin
+            if (dut.gate || dut.state == dut.DRAIN)
+                band_moves_in_window++;
+            cycles_since_band = 0;
+        end else begin
+            cycles_since_band++;
+        end
+        band_before = band;
+
+        if (dut.gate && !gate_before) begin
+            if (cycles_since_band < settle_min)
+                settle_min = cycles_since_band;
+            gate_length = 0;
+        end
+        if (dut.gate)
+            gate_length++;
+        if (!dut.gate && gate_before) begin
+            windows++;
+            if (gate_length < gate_min)
+                gate_min = gate_length;
+            if (gate_length > gate_max)
+                gate_max = gate_length;
+        end
+        gate_before = dut.gate;
+    end
+
+    // Search runner
+    int search_cycles;
+    bit search_finished;
+
+    task automatic run_search(input int window_code, input int goal);
+        window = 3'(window_code);
+        target = 10'(goal);
+        clear_monitor();
+        @(negedge clk_ref) start = 1'b1;
+        repeat (2) @(negedge clk_ref);
+        start = 1'b0;
+
+        search_cycles = 2;
+        search_finished = 1'b0;
+        while (search_cycles < TIMEOUT_CYCLES) begin
+            @(negedge clk_ref);
+            search_cycles++;
+            if (done && !busy) begin
+                search_finished = 1'b1;
+                break;
+            end
+        end
+    endtask
+
+    task automatic report(input string name, input bit passed, input string detail);
+        if (!passed)
+            failures++;
+        $display("%-34s %s  %s", name, passed ? "pass" : "FAIL", detail);
+    endtask
+
+    // Check a search expected to land on the nearest band
+    // Each count can be one edge off, so the chosen band may be up to
+    // two counts further from target than the ideal best band.
+    task automatic check_nearest(input string name, input real freq, input int window_code,
+                                 input int forced_band = -1);
+        int  goal;
+        int  best;
+        bit  passed;
+        real chosen;
+
+        goal = target_for(freq, window_code);
+        run_search(window_code, goal);
+
+        best = 0;
+        for (int code = 1; code < 32; code++)
+            if (count_distance(code, window_code, goal) < count_distance(best, window_code, goal))
+                best = code;
+        chosen = count_distance(band, window_code, goal);
+
+        passed = search_finished && !error && !$isunknown(band);
+        passed &= (forced_band >= 0) ? (band == forced_band)
+                                     : (chosen <= count_distance(best, window_code, goal) + 2.0);
+        passed &= windows >= 5 && gate_min == (8 << clamp_window(window_code)) && gate_max == gate_min;
+        passed &= settle_min >= SETTLE_CYCLES && band_moves_in_window == 0;
+
+        report(name, passed,
+               $sformatf("target %0d band %0d (best %0d, %0.2f vs %0.2f counts off) windows %0d x %0d cycles, settle %0d, %0d cycles",
+                         goal, band, best, chosen, count_distance(best, window_code, goal),
+                         windows, gate_max, settle_min, search_cycles));
+    endtask
+
+    // Check a search expected to end with error
+    task automatic check_error(input string name, input int window_code, input int goal);
+        bit passed;
+
+        run_search(window_code, goal);
+        passed = search_finished && error && done && !busy && !$isunknown(outputs_now);
+        report(name, passed,
+               $sformatf("target %0d band %0d error %b after %0d cycles", goal, band, error, search_cycles));
+    endtask
+
+    // Count unknown output bits
+    task automatic sample_outputs(input string when);
+        int unknown;
+        unknown = 0;
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            if ($isunknown(outputs_now[bit_index]))
+                unknown++;
+        unknown_outputs += unknown;
+        $display("reset check %-28s band %b done %b busy %b error %b  unknown %0d",
+                 when, band, done, busy, error, unknown);
+        if (outputs_now !== '0)
+            report({"reset values ", when}, 1'b0, "outputs not at reset value");
+    endtask
+
+    initial begin
+        $display("band_cal testbench, SETTLE_CYCLES = %0d", SETTLE_CYCLES);
+
+        // Reset with div_clk stopped and inputs unknown
+        // Assert reset as an event after time zero, because a variable
+        // initialised to 0 gives no negedge and leaves the flops unknown.
+        #1 rst_n = 1'b0;
+        #1000;
+        sample_outputs("during reset");
+        repeat (3) @(negedge clk_ref);
+        sample_outputs("after 3 reference cycles");
+        rst_n = 1'b1;
+        repeat (10) @(negedge clk_ref);
+        sample_outputs("10 cycles after release");
+
+        // Nominal searches
+        vco_run = 1'b1;
+        check_nearest("window 4, 2.402 GHz", 2.402e9, 4);
+        check_nearest("window 4, 2.440 GHz", 2.440e9, 4);
+        check_nearest("window 4, 2.480 GHz", 2.480e9, 4);
+        check_nearest("window 0, 2.340 GHz", 2.340e9, 0);
+        check_nearest("window 0, 2.540 GHz", 2.540e9, 0);
+        check_nearest("window 2, 2.440 GHz", 2.440e9, 2);
+
+        // Windows above 4 clamp to 4
+        check_nearest("window 5, 2.440 GHz", 2.440e9, 5);
+        check_nearest("window 6, 2.440 GHz", 2.440e9, 6);
+        check_nearest("window 7, 2.440 GHz", 2.440e9, 7);
+
+        // Target fractions of a count
+        check_nearest("window 4, 600.00 counts", 600.00 * 16.0 / window_time(4), 4);
+        check_nearest("window 4, 600.50 counts", 600.50 * 16.0 / window_time(4), 4);
+        check_nearest("window 4, 600.99 counts", 600.99 * 16.0 / window_time(4), 4);
+
+        // VCO outside the wanted frequency
+        vco_scale = 1.10;
+        check_nearest("VCO above whole range", 2.440e9, 4, 31);
+        vco_scale = 0.90;
+        check_nearest("VCO below whole range", 2.440e9, 4, 0);
+        vco_scale = 1.0;
+
+        // Neighbour choice on a coarse tank
+        // Three times the code step puts several counts between bands, so
+        // only the final comparison can pick the nearer of band and band + 1.
+        vco_code_c = 3.0 * CODE_STEP_C;
+        check_nearest("neighbour band + 1 nearer", ($ceil(ideal_count(12, 4)) + 1.5) * 16.0 / window_time(4), 4, 12);
+        check_nearest("neighbour band nearer", ($floor(ideal_count(12, 4)) - 0.5) * 16.0 / window_time(4), 4, 12);
+        vco_code_c = CODE_STEP_C;
+
+        // Count faults
+        vco_run = 1'b0;
+        check_error("div_clk stopped", 0, target_for(2.440e9, 0));
+        vco_run = 1'b1;
+        check_nearest("recovery after stopped div_clk", 2.440e9, 0);
+        fork
+            check_error("div_clk stops inside window", 4, target_for(2.440e9, 4));
+            begin
+                wait (dut.gate);
+                repeat (20) @(negedge clk_ref);
+                vco_run = 1'b0;
+            end
+        join
+        vco_run = 1'b1;
+        vco_fixed = 320.0e6 * 16.0;
+        check_error("saturated count", 4, target_for(2.440e9, 4));
+        vco_fixed = 0.0;
+        check_nearest("recovery after error", 2.440e9, 4);
+
+        // Level start runs once
+        begin
+            bit passed;
+            window = 3'd0;
+            target = 10'(target_for(2.440e9, 0));
+            @(negedge clk_ref) start = 1'b1;
+            wait (busy);
+            wait (done);
+            repeat (100) @(negedge clk_ref);
+            passed = done && !busy;
+            start = 1'b0;
+            report("level start runs once", passed, $sformatf("band %0d busy %b done %b", band, busy, done));
+        end
+
+        // Reset during a search with div_clk stopped
+        window = 3'd4;
+        target = 10'(target_for(2.440e9, 4));
+        @(negedge clk_ref) start = 1'b1;
+        repeat (2) @(negedge clk_ref);
+        start = 1'b0;
+        wait (dut.gate);
+        repeat (10) @(negedge clk_ref);
+        vco_run = 1'b0;
+        #7000 rst_n = 1'b0;
+        #1000;
+        sample_outputs("mid-search reset");
+        repeat (5) @(negedge clk_ref);
+        sample_outputs("5 cycles into reset");
+        rst_n = 1'b1;
+        repeat (5) @(negedge clk_ref);
+        sample_outputs("5 cycles after release");
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
