@@ -1,0 +1,291 @@
+"""Phase noise bench"""
+
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gasket.isf import extract_isf, simulate_oscillation  # noqa: E402
+from gasket.netlist import NetlistError, flatten, parse_subcircuits  # noqa: E402
+from gasket.phase_noise import (NoiseSource, StaticSource, estimate, mos_noise,  # noqa: E402
+                                node_noise, report, resistor_noise)
+
+TARGET = 2.44e9
+OFFSET = 1e6
+CODE_STEP = 11e6
+TUNE_LOW, TUNE_HIGH = 0.3, 1.5
+TOLERANCE = 3e6
+MISS = 15e6
+JOBS = 2
+
+LEAF_CELLS = ("vco_core", "varactor", "bias", "inductor", "buffer", "divider")
+TOP_NODES = "vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16".split()
+
+# Every run starts from the operating point with en already high, so the bias
+# filters begin settled. An enable step would need 300 ns of bias settling in
+# each of the 20 or so runs.
+SETTLE = 30e-9
+MEASURE = 10e-9
+STEP = 4e-12
+CHARGE = 20e-15
+STEPS_PER_PERIOD = 100
+
+# Small DC currents that move the slow bias nodes by about 10 mV
+TAIL_BIAS_NUDGE = 20e-9
+VGB_NUDGE = 80e-9
+
+
+def load_cells(netlist_path):
+    cells = parse_subcircuits(Path(netlist_path).read_text())
+    borrowed = []
+    for name in LEAF_CELLS:
+        if name not in cells:
+            for key, cell in parse_subcircuits((ROOT / "ip" / f"{name}.spice").read_text()).items():
+                cells.setdefault(key, cell)
+            borrowed.append(name)
+    cells.update(parse_subcircuits((ROOT / "ip" / "vco.spice").read_text()))
+    return cells, borrowed
+
+
+def stimulus(vdd, code, vtune, extra=()):
+    lines = [
+        f"Vdd vdd 0 {vdd}",
+        "Iref vdd iref 100u",
+        "Riref vdd iref 1meg",
+        "Vmid vmid_source 0 0.9",
+        "Rmid vmid_source vmid 1k",
+        f"Vtune vtune_source 0 {vtune:.6f}",
+        "Rtune vtune_source vtune 1k",
+    ]
+    for bit in range(5):
+        level = vdd if code >> bit & 1 else 0
+        lines += [f"Vb{bit} b{bit}_source 0 {level}", f"Rb{bit} b{bit}_source b{bit} 1k"]
+    lines += [f"Ven en 0 {vdd}", "Ikick outp outn pwl(0 0 1n 0 1.05n 1u 1.1n 0)", *extra]
+    return "\n".join(lines) + "\n"
+
+
+class Bench:
+    def __init__(self):
+        self.started = time.monotonic()
+        self.directory = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.header = f".include {os.environ['SIGNOFF_HEADER']}"
+        self.cells, borrowed = load_cells(os.environ["SIGNOFF_NETLIST"])
+        if borrowed:
+            print(f"pnoise: cells taken from ip/ because the netlist lacks them: {' '.join(borrowed)}",
+                  flush=True)
+        self.flat = flatten(self.cells, "vco", TOP_NODES, "xvco")
+        self.runs = 0
+
+    def netlist(self, code, vtune, extra=()):
+        return self.flat.text() + stimulus(self.vdd, code, vtune, extra)
+
+    def oscillate(self, label, code, vtune, extra=(), save=()):
+        oscillation, waves = simulate_oscillation(
+            self.header, self.netlist(code, vtune, extra), SETTLE, SETTLE + MEASURE,
+            self.directory / "search", STEP, save=save, name=label)
+        self.runs += 1
+        print(f"pnoise: {label} code {code} vtune {vtune:.4f} V: {oscillation.frequency / 1e9:.5f} GHz,"
+              f" amplitude {oscillation.amplitude:.3f} V", flush=True)
+        return oscillation.frequency, waves
+
+    def batch(self, requests):
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            return list(pool.map(lambda request: self.oscillate(*request), requests))
+
+    # search the code at mid tune, then the tune voltage by secant steps
+    def search(self):
+        save = ("xvco.tail_bias", "xvco.vgb")
+        first, second = self.batch([("search_0", 16, 0.9, (), save), ("search_1", 16, 1.3, (), save)])
+        slope = (second[0] - first[0]) / 0.4
+        if not slope > 0:
+            raise RuntimeError(f"frequency does not rise with vtune ({slope:.4g} Hz/V)")
+        code = int(np.clip(16 + round((first[0] - TARGET) / CODE_STEP), 0, 31))
+        points = [(0.9, *first), (1.3, *second)] if code == 16 else []
+        predicted = first[0] - (code - 16) * CODE_STEP
+
+        def closest():
+            return min(points, key=lambda point: abs(point[1] - TARGET))
+
+        for attempt in range(5):
+            if points:
+                vtune, frequency, _ = closest()
+                if abs(frequency - TARGET) <= TOLERANCE:
+                    break
+            else:
+                vtune, frequency = 0.9, predicted
+            guess = float(np.clip(vtune + (TARGET - frequency) / slope, TUNE_LOW, TUNE_HIGH))
+
+            # step the code when the target lies beyond the tuning range
+            if points and any(abs(point[0] - guess) < 1e-6 for point in points):
+                step = -1 if guess == TUNE_HIGH else 1
+                if not 0 <= code + step <= 31:
+                    break
+                code += step
+                predicted = frequency + slope * (0.9 - vtune) - step * CODE_STEP
+                points = []
+                continue
+
+            # take two points on a new code for its own slope
+            if not points:
+                partner = guess + 0.2 if guess + 0.2 <= TUNE_HIGH else guess - 0.2
+                results = self.batch([(f"search_{self.runs}", code, guess, (), save),
+                                      (f"search_{self.runs + 1}", code, partner, (), save)])
+                points = [(guess, *results[0]), (partner, *results[1])]
+            else:
+                points.append((guess, *self.oscillate(f"search_{self.runs}", code, guess, (), save)))
+            (low_v, low_f, _), (high_v, high_f, _) = sorted(points[-2:], key=lambda point: point[0])
+            if high_f > low_f:
+                slope = (high_f - low_f) / (high_v - low_v)
+
+        if not points:
+            raise RuntimeError("search ended without a point on its last code")
+        vtune, frequency, waves = closest()
+        if abs(frequency - TARGET) > MISS:
+            raise RuntimeError(f"search ended {(frequency - TARGET) / 1e6:+.1f} MHz from the target"
+                               f" at code {code}, vtune {vtune:.3f} V")
+        return code, vtune, (frequency, waves)
+
+    # sensitivity of frequency to a small DC shift of a slow bias node
+    def static_sensitivity(self, code, vtune, base, nudges):
+        save = ("xvco.tail_bias", "xvco.vgb")
+        requests = [(f"static_{node.split('.')[-1]}", code, vtune,
+                     (f"Inudge_{index} 0 {node} {current:.6e}",), save)
+                    for index, (node, current) in enumerate(nudges.items())]
+        results = self.batch(requests)
+        base_frequency, base_waves = base
+        window = base_waves.time >= SETTLE
+        sensitivities = {}
+        for (node, _), (frequency, waves) in zip(nudges.items(), results):
+            shift = np.mean(waves[f"v({node})"][window]) - np.mean(base_waves[f"v({node})"][window])
+            if abs(shift) < 1e-3:
+                raise RuntimeError(f"{node} moved by only {shift * 1e3:.3f} mV")
+            sensitivities[node] = (frequency - base_frequency) / shift
+            print(f"pnoise: {node} moved {shift * 1e3:.2f} mV, df/dV {sensitivities[node] / 1e6:.3f} MHz/V",
+                  flush=True)
+        return sensitivities
+
+
+def device_sources(flat, code):
+    core = "xvco.xcore"
+    tail = f"{core}.tail"
+    sources = [
+        ("Xn_p", f"x.{core}.xn_p", "mos", None),
+        ("Xn_n", f"x.{core}.xn_n", "mos", None),
+        ("Xp_p", f"x.{core}.xp_p", "mos", None),
+        ("Xp_n", f"x.{core}.xp_n", "mos", None),
+        ("Xtail", f"x.{core}.xtail", "mos", None),
+        ("R1 inductor loss", "r.xvco.xinductor.r1", "resistor", None),
+        ("Xrb_p", "x.xvco.xvaractor.xrb_p", "resistor", None),
+        ("Xrb_n", "x.xvco.xvaractor.xrb_n", "resistor", None),
+    ]
+
+    # the b4 segment noise reaches the tail node through its switch
+    if code >> 4 & 1:
+        sources.append(("Xtail_b4", f"x.{core}.xtail_b4", "mos", (tail, "0")))
+
+    # every on unit sees the same tank, so one unit stands for all of them
+    if code:
+        bit = code.bit_length() - 1
+        sources.append((f"bank switches x{code}", f"x.{core}.xb{bit}u0.xswitch", "mos", None))
+    for _, element, _, _ in sources:
+        flat.element(element)
+    return sources
+
+
+def port_of(element, kind, override):
+    if override is not None:
+        return override
+    return (element.nodes[0], element.nodes[2]) if kind == "mos" else (element.nodes[0], element.nodes[1])
+
+
+def density_deck(element, kind):
+    if kind == "mos":
+        return ("d", "g", "s", "b"), element.line("Xdevice", ["d", "g", "s", "b"])
+    if element.name.startswith("r."):
+        return ("a", "b"), element.line("Rdevice", ["a", "b"])
+    if len(element.nodes) != 3 or element.nodes[2] != "0":
+        raise NetlistError(f"{element.name}: expected a kit resistor with its body on vss")
+    return ("a", "b"), element.line("Xdevice", ["a", "b", "0"])
+
+
+def main():
+    bench = Bench()
+    flat = bench.flat
+
+    # search code and tune
+    code, vtune, base = bench.search()
+    frequency = base[0]
+    print(f"pnoise: settled on code {code}, vtune {vtune:.4f} V, {frequency / 1e9:.5f} GHz", flush=True)
+
+    # sources and their ports
+    sources = device_sources(flat, code)
+    ports, save = {}, set()
+    for label, name, kind, override in sources:
+        element = flat.element(name)
+        port = port_of(element, kind, override)
+        ports.setdefault(port, f"{port[0]}:{port[1]}")
+        save.update(node for node in element.nodes if node != "0")
+    flat.require(*[node for port in ports for node in port if node != "0"])
+    port_names = {name: port for port, name in ports.items()}
+
+    # impulse sensitivity at 32 phases
+    isf = extract_isf(bench.header, bench.netlist(code, vtune), port_names, frequency, SETTLE,
+                      bench.directory / "isf", CHARGE, phases=32, per_run=32,
+                      measure_cycles=3, steps=STEPS_PER_PERIOD, save=sorted(save), jobs=JOBS)
+    print(f"pnoise: reference {isf.frequency / 1e9:.5f} GHz, amplitude {isf.amplitude:.3f} V",
+          flush=True)
+
+    # densities along the cycle
+    def densities(source):
+        label, name, kind, override = source
+        element = flat.element(name)
+        terminals, instance = density_deck(element, kind)
+        biases = {terminal: isf.bias(node) for terminal, node in zip(terminals, element.nodes)}
+        function = mos_noise if kind == "mos" else resistor_noise
+        tag = name.replace(".", "_")
+        return function(bench.header, instance, biases, [OFFSET, isf.frequency],
+                        bench.directory / "density", name=tag)
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        tables = list(pool.map(densities, sources))
+    noise = []
+    for (label, name, kind, override), table in zip(sources, tables):
+        scale = code if label.startswith("bank") else 1
+        element = flat.element(name)
+        h = isf.h[ports[port_of(element, kind, override)]]
+        noise.append(NoiseSource(label, h, scale * table[:, 0], scale * table[:, 1]))
+
+    # slow bias nodes through their static sensitivity
+    sensitivities = bench.static_sensitivity(code, vtune, base, {
+        "xvco.tail_bias": TAIL_BIAS_NUDGE, "xvco.vgb": VGB_NUDGE})
+    static = []
+    for node, sensitivity in sensitivities.items():
+        density = node_noise(bench.header, bench.netlist(code, vtune), node, [OFFSET],
+                             bench.directory / "node", name=f"node_{node.split('.')[-1]}")[0]
+        print(f"pnoise: {node} noise {np.sqrt(density) * 1e9:.2f} nV/rtHz at 1 MHz", flush=True)
+        static.append(StaticSource(node.split(".")[-1], sensitivity, density))
+
+    result = estimate(noise, OFFSET, static)
+    elapsed = time.monotonic() - bench.started
+    print("# left out: bank bias resistors, segment switch, buffer and divider devices,"
+          " bench source resistors")
+    print(f"# wall time {elapsed:.0f} s, {bench.runs + len(ports) + 1} oscillation runs")
+    print(f"f_osc_ghz = {isf.frequency / 1e9:.5f}")
+    print(f"code = {code}")
+    print(f"vtune_v = {vtune:.4f}")
+    report(result)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"pnoise: failed: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,65 @@
+tail: tail saturation margin over the cycle, codes 0, 15, 16 and 31
+.include $ROOT/ip/vco.spice
+
+* Supplies and references
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Riref vdd iref 1meg
+Vmid vmid_source 0 0.9
+Rmid vmid_source vmid 1k
+Vtune vtune_source 0 0.9
+Rtune vtune_source vtune 1k
+
+* Codes 0, 15, 16, 31 for 60 ns each from 300 ns
+Vb0 b0_source 0 PWL(0 0 360n 0 360.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd})
+Vb1 b1_source 0 PWL(0 0 360n 0 360.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd})
+Vb2 b2_source 0 PWL(0 0 360n 0 360.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd})
+Vb3 b3_source 0 PWL(0 0 360n 0 360.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd})
+Vb4 b4_source 0 PWL(0 0 420n 0 420.1n {vdd})
+Rb0 b0_source b0 1k
+Rb1 b1_source b1 1k
+Rb2 b2_source b2 1k
+Rb3 b3_source b3 1k
+Rb4 b4_source b4 1k
+
+* Enable and start kick
+Ven en_source 0 PWL(0 0 20n 0 20.1n {vdd})
+Ren en_source en 100
+Ikick outp outn PWL(0 0 20n 0 20.05n 1u 20.1n 0)
+
+Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco
+
+* Tail replica
+* Same device as the tail, biased at the measured tail_bias, for its Vdsat
+Vreplica_gate replica_gate 0 0.75
+Vreplica_drain replica_drain 0 0.5
+Xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+
+.control
+set num_threads=1
+save v(xvco.xcore.tail) v(xvco.xcore.segment) v(xvco.tail_bias)
+tran 5p 540n 0 5p
+
+* Lowest tail and segment drain on each code
+meas tran tail_0 min v(xvco.xcore.tail) from=330n to=360n
+meas tran tail_15 min v(xvco.xcore.tail) from=390n to=420n
+meas tran tail_16 min v(xvco.xcore.tail) from=450n to=480n
+meas tran tail_31 min v(xvco.xcore.tail) from=510n to=540n
+meas tran segment_16 min v(xvco.xcore.segment) from=450n to=480n
+meas tran segment_31 min v(xvco.xcore.segment) from=510n to=540n
+meas tran bias avg v(xvco.tail_bias) from=330n to=540n
+compose lows values $&tail_0 $&tail_15 $&tail_16 $&tail_31 $&segment_16 $&segment_31
+let lowest = vecmin(lows)
+let bias_value = bias
+echo "tail_min_v = $&lowest"
+
+* Replica Vdsat at the same bias
+alter vreplica_gate dc = $&bias_value
+alter vreplica_drain dc = $&lowest
+op
+let vdsat = @m.xreplica.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = lowest - vdsat
+echo "vdsat_v = $&vdsat"
+echo "sat_margin_v = $&margin"
+.endc
+.end

@@ -1,0 +1,62 @@
+"""Band coverage figures."""
+import re
+
+import numpy as np
+
+LINE = re.compile(r"^band code (\d+) vtune ([0-9.]+) f_ghz (\S+)\s*$")
+
+
+class BandError(ValueError):
+    pass
+
+
+def read_bands(text, codes=32, tunes=(0.3, 0.9, 1.5)):
+    """Frequency table [code, tune] in GHz from a bands log."""
+    table = np.full((codes, len(tunes)), np.nan)
+    for line in text.splitlines():
+        if not line.startswith("band code"):
+            continue
+        match = LINE.match(line)
+        if match is None:
+            raise BandError(f"unparsed band line: {line!r}")
+        code, tune, value = int(match[1]), float(match[2]), match[3]
+        try:
+            frequency = float(value)
+        except ValueError:
+            raise BandError(f"no frequency for code {code} at {tune} V: {value!r}") from None
+        column = [abs(tune - t) < 1e-6 for t in tunes]
+        if code >= codes or not any(column):
+            raise BandError(f"code or tune out of range: {line!r}")
+        table[code, column.index(True)] = frequency
+    missing = np.argwhere(np.isnan(table))
+    if missing.size:
+        code, column = missing[0]
+        raise BandError(f"no frequency for code {code} at {tunes[column]} V")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise BandError("a frequency is not a positive number")
+    return table
+
+
+def coverage(table):
+    """Band edges and the least overlap of adjacent codes.
+
+    Columns are the low, middle and high tune. A higher code holds more
+    capacitance, so code k + 1 lies below code k.
+    """
+    low, middle, high = table[:, 0], table[:, 1], table[:, 2]
+    if np.any(high <= low):
+        raise BandError("frequency does not rise with vtune on every code")
+    overlap = high[1:] - low[:-1]
+    step = middle[:-1] - middle[1:]
+    if np.any(step <= 0):
+        raise BandError("mid-tune frequency does not fall with every code step")
+    share = overlap / step
+    return {
+        "f_low_ghz": float(low[-1]),
+        "f_high_ghz": float(high[0]),
+        "overlap_min_mhz": float(np.min(overlap) * 1e3),
+        "overlap_frac": float(np.min(share)),
+        "worst_code": int(np.argmin(share)),
+        "step_max_mhz": float(np.max(step) * 1e3),
+        "tune_range_min_mhz": float(np.min(high - low) * 1e3),
+    }
