@@ -100,6 +100,8 @@ Xstart_buf start_pad 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
 Xdiv_inv div16 0 0 vdd vdd div_clk sky130_fd_sc_hd__inv_1
 
 * Bridges and logic, window 0 and target {target}
+* The delay is off the picosecond grid of the logic's outputs to avoid a
+* time step stall.
 abridge_clk [clk_ref rst_n start div_clk] [clk_ref_d rst_n_d start_d div_clk_d] bridge_in
 abridge_window [0 0 0] [window2 window1 window0] bridge_in
 abridge_target [{bits}]
@@ -108,7 +110,7 @@ abridge_target [{bits}]
 aband_cal [clk_ref_d rst_n_d start_d div_clk_d window2 window1 window0
 + target9 target8 target7 target6 target5 target4 target3 target2 target1 target0]
 + [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d] band_cal_model
-.model band_cal_model d_cosim simulation="ivlng" sim_args=["{image}"] delay=100p
+.model band_cal_model d_cosim simulation="ivlng" sim_args=["{image}"] delay=97.3p
 abridge_out [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d]
 + [band4_drive band3_drive band2_drive band1_drive band0_drive done busy error] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p

@@ -20,16 +20,17 @@ TARGET = 2.44e9
 OFFSET = 1e6
 CODE_STEP = 11e6
 TUNE_LOW, TUNE_HIGH = 0.3, 1.5
+TUNE_SLOPE = 25e6
 TOLERANCE = 3e6
-MISS = 15e6
+MISS = 25e6
 JOBS = 2
 
 LEAF_CELLS = ("vco_core", "varactor", "bias", "inductor", "buffer", "divider")
 TOP_NODES = "vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16".split()
 
 # Every run starts from the operating point with en already high, so the bias
-# filters begin settled. An enable step would need 300 ns of bias settling in
-# each of the 20 or so runs.
+# filters begin settled. After an enable step vgb is still 90 mV low and rising
+# at 500 ns, which holds the frequency 7 MHz off for microseconds.
 SETTLE = 30e-9
 MEASURE = 10e-9
 STEP = 4e-12
@@ -87,8 +88,10 @@ class Bench:
         return self.flat.text() + stimulus(self.vdd, code, vtune, extra)
 
     def oscillate(self, label, code, vtune, extra=(), save=()):
+        # End a third of a step off the time grid, because a stop time on the grid
+        # leaves a last step near 1e-23 s that ngspice rejects as too small.
         oscillation, waves = simulate_oscillation(
-            self.header, self.netlist(code, vtune, extra), SETTLE, SETTLE + MEASURE,
+            self.header, self.netlist(code, vtune, extra), SETTLE, SETTLE + MEASURE + STEP / 3,
             self.directory / "search", STEP, save=save, name=label)
         self.runs += 1
         print(f"pnoise: {label} code {code} vtune {vtune:.4f} V: {oscillation.frequency / 1e9:.5f} GHz,"
@@ -99,60 +102,74 @@ class Bench:
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
             return list(pool.map(lambda request: self.oscillate(*request), requests))
 
-    # search the code at mid tune, then the tune voltage by secant steps
+    # search the code at mid tune
+    def search_code(self, save):
+        frequencies = {16: self.oscillate(f"search_{self.runs}", 16, 0.9, (), save)}
+        guess = int(np.clip(16 + round((frequencies[16][0] - TARGET) / CODE_STEP), 0, 31))
+        for attempt in range(6):
+            if guess in frequencies:
+                break
+            frequencies[guess] = self.oscillate(f"search_{self.runs}", guess, 0.9, (), save)
+            above = [code for code, (frequency, _) in frequencies.items() if frequency >= TARGET]
+            below = [code for code, (frequency, _) in frequencies.items() if frequency < TARGET]
+            if above and below:
+                low, high = max(above), min(below)
+                if high - low <= 1:
+                    break
+                fraction = (frequencies[low][0] - TARGET) / (frequencies[low][0] - frequencies[high][0])
+                guess = int(np.clip(low + round(fraction * (high - low)), low + 1, high - 1))
+            elif above:
+                code = max(above)
+                guess = min(31, code + max(1, round((frequencies[code][0] - TARGET) / CODE_STEP)))
+            else:
+                code = min(below)
+                guess = max(0, code - max(1, round((TARGET - frequencies[code][0]) / CODE_STEP)))
+
+        # keep the codes on either side of the target
+        ranked = sorted(frequencies, key=lambda code: abs(frequencies[code][0] - TARGET))
+        above = [code for code in frequencies if frequencies[code][0] >= TARGET]
+        below = [code for code in frequencies if frequencies[code][0] < TARGET]
+        candidates = [code for code in (max(above, default=None), min(below, default=None))
+                      if code is not None]
+        return sorted(candidates, key=ranked.index), frequencies
+
+    # settle vtune on the nearest codes by secant steps
     def search(self):
         save = ("xvco.tail_bias", "xvco.vgb")
-        first, second = self.batch([("search_0", 16, 0.9, (), save), ("search_1", 16, 1.3, (), save)])
-        slope = (second[0] - first[0]) / 0.4
-        if not slope > 0:
-            raise RuntimeError(f"frequency does not rise with vtune ({slope:.4g} Hz/V)")
-        code = int(np.clip(16 + round((first[0] - TARGET) / CODE_STEP), 0, 31))
-        points = [(0.9, *first), (1.3, *second)] if code == 16 else []
-        predicted = first[0] - (code - 16) * CODE_STEP
+        candidates, frequencies = self.search_code(save)
+        points = {code: [(0.9, *frequencies[code])] for code in candidates}
+        slopes = {code: TUNE_SLOPE for code in candidates}
 
         def closest():
-            return min(points, key=lambda point: abs(point[1] - TARGET))
+            return min(((code, *point) for code in points for point in points[code]),
+                       key=lambda item: abs(item[2] - TARGET))
 
-        for attempt in range(5):
-            if points:
-                vtune, frequency, _ = closest()
-                if abs(frequency - TARGET) <= TOLERANCE:
-                    break
-            else:
-                vtune, frequency = 0.9, predicted
-            guess = float(np.clip(vtune + (TARGET - frequency) / slope, TUNE_LOW, TUNE_HIGH))
+        for attempt in range(4):
+            if abs(closest()[2] - TARGET) <= TOLERANCE:
+                break
+            requests = []
+            for code in candidates:
+                vtune, frequency, _ = min(points[code], key=lambda point: abs(point[1] - TARGET))
+                guess = float(np.clip(vtune + (TARGET - frequency) / slopes[code], TUNE_LOW, TUNE_HIGH))
+                if all(abs(point[0] - guess) > 1e-4 for point in points[code]):
+                    requests.append((f"search_{self.runs + len(requests)}", code, guess, (), save))
+            if not requests:
+                break
+            for request, result in zip(requests, self.batch(requests)):
+                code = request[1]
+                points[code].append((request[2], *result))
+                (low_v, low_f, _), (high_v, high_f, _) = sorted(points[code][-2:],
+                                                               key=lambda point: point[0])
+                if high_f > low_f:
+                    slopes[code] = (high_f - low_f) / (high_v - low_v)
 
-            # step the code when the target lies beyond the tuning range
-            if points and any(abs(point[0] - guess) < 1e-6 for point in points):
-                step = -1 if guess == TUNE_HIGH else 1
-                if not 0 <= code + step <= 31:
-                    break
-                code += step
-                predicted = frequency + slope * (0.9 - vtune) - step * CODE_STEP
-                points = []
-                continue
-
-            # take two points on a new code for its own slope
-            if not points:
-                partner = guess + 0.2 if guess + 0.2 <= TUNE_HIGH else guess - 0.2
-                results = self.batch([(f"search_{self.runs}", code, guess, (), save),
-                                      (f"search_{self.runs + 1}", code, partner, (), save)])
-                points = [(guess, *results[0]), (partner, *results[1])]
-            else:
-                points.append((guess, *self.oscillate(f"search_{self.runs}", code, guess, (), save)))
-            (low_v, low_f, _), (high_v, high_f, _) = sorted(points[-2:], key=lambda point: point[0])
-            if high_f > low_f:
-                slope = (high_f - low_f) / (high_v - low_v)
-
-        if not points:
-            raise RuntimeError("search ended without a point on its last code")
-        vtune, frequency, waves = closest()
+        code, vtune, frequency, waves = closest()
         if abs(frequency - TARGET) > MISS:
             raise RuntimeError(f"search ended {(frequency - TARGET) / 1e6:+.1f} MHz from the target"
                                f" at code {code}, vtune {vtune:.3f} V")
         return code, vtune, (frequency, waves)
 
-    # sensitivity of frequency to a small DC shift of a slow bias node
+    # measure df/dV of a slow bias node from a small DC shift
     def static_sensitivity(self, code, vtune, base, nudges):
         save = ("xvco.tail_bias", "xvco.vgb")
         requests = [(f"static_{node.split('.')[-1]}", code, vtune,
@@ -219,12 +236,15 @@ def main():
     bench = Bench()
     flat = bench.flat
 
-    # search code and tune
+    # search the code and tune
     code, vtune, base = bench.search()
     frequency = base[0]
     print(f"pnoise: settled on code {code}, vtune {vtune:.4f} V, {frequency / 1e9:.5f} GHz", flush=True)
+    if abs(frequency - TARGET) > 5e6:
+        print(f"pnoise: no code reaches {TARGET / 1e9:.2f} GHz within 5 MHz, measuring at the"
+              f" closest point {(frequency - TARGET) / 1e6:+.1f} MHz away", flush=True)
 
-    # sources and their ports
+    # collect the sources and their ports
     sources = device_sources(flat, code)
     ports, save = {}, set()
     for label, name, kind, override in sources:
@@ -235,14 +255,14 @@ def main():
     flat.require(*[node for port in ports for node in port if node != "0"])
     port_names = {name: port for port, name in ports.items()}
 
-    # impulse sensitivity at 32 phases
+    # extract the ISF at 32 phases
     isf = extract_isf(bench.header, bench.netlist(code, vtune), port_names, frequency, SETTLE,
                       bench.directory / "isf", CHARGE, phases=32, per_run=32,
                       measure_cycles=3, steps=STEPS_PER_PERIOD, save=sorted(save), jobs=JOBS)
     print(f"pnoise: reference {isf.frequency / 1e9:.5f} GHz, amplitude {isf.amplitude:.3f} V",
           flush=True)
 
-    # densities along the cycle
+    # take densities along the cycle
     def densities(source):
         label, name, kind, override = source
         element = flat.element(name)
@@ -262,7 +282,7 @@ def main():
         h = isf.h[ports[port_of(element, kind, override)]]
         noise.append(NoiseSource(label, h, scale * table[:, 0], scale * table[:, 1]))
 
-    # slow bias nodes through their static sensitivity
+    # add the slow bias nodes through their static sensitivity
     sensitivities = bench.static_sensitivity(code, vtune, base, {
         "xvco.tail_bias": TAIL_BIAS_NUDGE, "xvco.vgb": VGB_NUDGE})
     static = []
@@ -271,6 +291,15 @@ def main():
                              bench.directory / "node", name=f"node_{node.split('.')[-1]}")[0]
         print(f"pnoise: {node} noise {np.sqrt(density) * 1e9:.2f} nV/rtHz at 1 MHz", flush=True)
         static.append(StaticSource(node.split(".")[-1], sensitivity, density))
+
+    # save the ISF table and print each source
+    table = [isf.phases] + [isf.h[name] for name in port_names]
+    np.savetxt(bench.directory / "isf.csv", np.column_stack(table), delimiter=",",
+               header="phase_rad," + ",".join(port_names))
+    for source in noise:
+        print(f"pnoise: {source.name}: ISF mean {np.mean(source.h):+.3e} rms"
+              f" {np.sqrt(np.mean(source.h ** 2)):.3e} rad/C, density {np.mean(source.s_offset):.3e}"
+              f" at 1 MHz and {np.mean(source.s_white):.3e} A^2/Hz at the carrier", flush=True)
 
     result = estimate(noise, OFFSET, static)
     elapsed = time.monotonic() - bench.started

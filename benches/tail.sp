@@ -37,7 +37,7 @@ Xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=6
 
 .control
 set num_threads=1
-save v(xvco.xcore.tail) v(xvco.xcore.segment) v(xvco.tail_bias)
+save v(xvco.xcore.tail) v(xvco.xcore.segment4) v(xvco.tail_bias)
 tran 5p 540n 0 5p
 
 * Lowest tail and segment drain on each code
@@ -45,20 +45,21 @@ meas tran tail_0 min v(xvco.xcore.tail) from=330n to=360n
 meas tran tail_15 min v(xvco.xcore.tail) from=390n to=420n
 meas tran tail_16 min v(xvco.xcore.tail) from=450n to=480n
 meas tran tail_31 min v(xvco.xcore.tail) from=510n to=540n
-meas tran segment_16 min v(xvco.xcore.segment) from=450n to=480n
-meas tran segment_31 min v(xvco.xcore.segment) from=510n to=540n
+meas tran segment_16 min v(xvco.xcore.segment4) from=450n to=480n
+meas tran segment_31 min v(xvco.xcore.segment4) from=510n to=540n
 meas tran bias avg v(xvco.tail_bias) from=330n to=540n
 compose lows values $&tail_0 $&tail_15 $&tail_16 $&tail_31 $&segment_16 $&segment_31
 let lowest = vecmin(lows)
 let bias_value = bias
 echo "tail_min_v = $&lowest"
+set lowest_value = $&lowest
 
 * Replica Vdsat at the same bias
 alter vreplica_gate dc = $&bias_value
 alter vreplica_drain dc = $&lowest
 op
 let vdsat = @m.xreplica.msky130_fd_pr__nfet_01v8[vdsat]
-let margin = lowest - vdsat
+let margin = $lowest_value - vdsat
 echo "vdsat_v = $&vdsat"
 echo "sat_margin_v = $&margin"
 .endc

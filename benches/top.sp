@@ -45,10 +45,13 @@ abridge_target [0 0 0 0 tie_high 0 0 tie_high tie_high 0]
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * Band calibration logic
+* The logic's outputs fall on whole picoseconds. With a whole-picosecond
+* delay they can land a rounding error after a 5 ps time point and stall the
+* time step, so the delay is set off the picosecond grid.
 aband_cal [clk_ref_d rst_n_d start_d div_clk_d window2 window1 window0
 + target9 target8 target7 target6 target5 target4 target3 target2 target1 target0]
 + [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d] band_cal_model
-.model band_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/band_cal_cosim.vvp"] delay=100p
+.model band_cal_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/band_cal_cosim.vvp"] delay=97.3p
 
 * Digital to analog bridges
 abridge_out [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d]

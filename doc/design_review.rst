@@ -65,12 +65,12 @@ The architecture was reviewed by reading and hand calculation before design bega
    * - DR11
      - One tail current cannot give 0.8 V on code 31 at ss_hot and also keep code 0 clear of 1.98 V at ff_cold.
      - blocks amplitude or stress
-     - One tail segment is switched by b4.
-     - ``startup`` bench on code 31 at ss_hot; ``stress`` at ff_cold
+     - The tail carries a segment on every bank bit, weighted like the bank, so its current follows the tank's parallel resistance at every code. A single b4 segment, as first planned, left a 66 MHz jump at the 15/16 boundary.
+     - ``startup`` bench on code 31 at ss_hot; ``stress`` at ff_cold; ``bands`` bench
    * - R1
      - Code 16 has the largest amplitude (the tank resistance times the tail current peaks there), but stress and tail ran only codes 0 and 31.
      - hides stress and tail misses
-     - The stress and tail benches run codes 0, 15, 16 and 31 and report the worst.
+     - The code-weighted tail keeps the amplitude flat across codes. The stress and tail benches still run codes 0, 15, 16 and 31 and report the worst.
      - ``stress`` and ``tail`` benches
    * - R2
      - The bands bench ran without the buffer and the wire loads, so the top of the band read high.
@@ -80,7 +80,7 @@ The architecture was reviewed by reading and hand calculation before design bega
    * - R3
      - Setting b4 during the search pulls the filtered tail bias down through the segment's gate charge, and the filter takes microseconds to recover.
      - degrades the first decision near the 15/16 boundary
-     - The b4 segment is switched at its drain, so its gate stays on tail_bias and draws no charge from the filter.
+     - The tail segments are switched at their drains, so their gates stay on tail_bias and draw no charge from the filter.
      - ``bands`` bench prints the tail_bias step across the b4 rise
    * - R4
      - No bench runs the divider at the top of the band at slow corners.

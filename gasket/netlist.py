@@ -99,7 +99,7 @@ def parse_subcircuits(text):
     return subcircuits
 
 
-def split_instance(line, subcircuits):
+def split_instance(line):
     words = line.split()
     letter = words[0][0].lower()
     if letter == "x":
@@ -139,7 +139,7 @@ def expand(subcircuits, name, nodes, prefix, flat):
 
     for line in cell.body:
         element = line.split()[0].lower()
-        terminals, model, rest = split_instance(line, subcircuits)
+        terminals, model, rest = split_instance(line)
         mapped = [local(node) for node in terminals]
         flat.nodes.update(mapped)
         path = f"{prefix}.{element}"

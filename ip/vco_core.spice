@@ -40,12 +40,24 @@ Xp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as
 * low flicker and a Vdsat near 0.1 V.
 Xtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 
-* Low-band tail segment
-* Adds 1 mA while b4 is set. The segment is switched at its drain, not its gate,
-* so that setting b4 draws no charge from the filtered tail_bias node.
-Xtail_b4 segment tail_bias vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
-* 10 mV drop at 1 mA
-Xseg_switch tail b4 segment vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+* Code-weighted tail segments
+* Each bank bit adds tail current in proportion to its capacitance, 30 uA per
+* unit, so the current follows the tank's parallel resistance and the amplitude
+* stays flat from code 0 (3 mA) to code 31 (3.9 mA). A single step at b4 moved
+* the amplitude by a quarter at the 15/16 boundary and pulled the frequency by
+* 2%. Segments are switched at the drain, not the gate, so that setting a bit
+* draws no charge from the filtered tail_bias node.
+Xtail_b0 segment0 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xtail_b1 segment1 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+Xtail_b2 segment2 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+Xtail_b3 segment3 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+Xtail_b4 segment4 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
+* About 10 mV drop at each segment's current
+Xseg_switch0 tail b0 segment0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xseg_switch1 tail b1 segment1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xseg_switch2 tail b2 segment2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+Xseg_switch3 tail b3 segment3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+Xseg_switch4 tail b4 segment4 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * Fixed tank capacitance
 * Sets code 0 at vtune 1.5 V near 2.62 GHz. Two MIMs face opposite ways so

@@ -1,0 +1,40 @@
+# gasket-lc build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all calibrate check test decks pending clean
+
+all: logic decks calibrate
+
+include make/logic.mk
+
+# Regenerate the scripted decks
+decks: benches/bands.sp
+
+benches/bands.sp: scripts/make_bands_deck.py
+	$(PYTHON) scripts/make_bands_deck.py > $@
+
+# Whole-IP band search on transistors at tt
+calibrate: logic decks
+	$(SIGNOFF) sim signoff/vco.toml top --corner tt
+
+# Unit tests, logic testbench and sign-off of every configuration
+check: logic decks
+	$(PYTHON) -m pytest tests/
+	$(MAKE) logic-test
+	$(MAKE) pending
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# Print what is not met or not built yet
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

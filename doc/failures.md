@@ -25,3 +25,7 @@ A bench variable initialised to 0 gives no falling edge, so the asynchronously r
 ## Bridges passed X on clock edges
 
 An adc_bridge with in_low below in_high passes X on a clock edge, which Verilog counts as two edges. Both thresholds are now set to vdd/2.
+
+## Frequency jump at the b4 boundary
+
+The first bands run at tt stepped 66 MHz between codes 15 and 16, where every other step is about 10 MHz, and the bands left a 40 MHz hole. A single tail segment switched by b4 raised the current by a third at that one code, the amplitude rose by about a quarter, and the amplitude-dependent capacitance of the pair moved the frequency by 2%. Because the tank's parallel resistance falls as its capacitance rises, the tail current that holds the amplitude is linear in the code. The tail now has a segment on every bank bit, 30 uA per unit of bank capacitance.
