@@ -112,7 +112,7 @@ aband_cal [clk_ref_d rst_n_d start_d div_clk_d window2 window1 window0
 + [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d] band_cal_model
 .model band_cal_model d_cosim simulation="ivlng" sim_args=["{image}"] delay=97.3p
 abridge_out [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d]
-+ [band4_drive band3_drive band2_drive band1_drive band0_drive done busy error] bridge_out
++ [band4_drive band3_drive band2_drive band1_drive band0_drive done busy cal_error] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p
 
 * Band code into the IP
@@ -175,13 +175,13 @@ def first_decision(env, name, target, image):
     # A 10 ps step cap keeps these runs short. Its frequency error of a few
     # MHz is small against the 100 MHz offset of the target.
     control = [
-        "save outp outn b4 b3 done error",
+        "save outp outn b4 b3 done cal_error",
         "tran 10p 1u 0 10p",
         "meas tran decide_at when v(b3)=0.8 rise=1",
         "let read_at = decide_at + 2n",
         "meas tran b4_level find v(b4) at=$&read_at",
         "meas tran b4_before find v(b4) at=800n",
-        "meas tran error_level find v(error) at=$&read_at",
+        "meas tran error_level find v(cal_error) at=$&read_at",
         "meas tran done_level find v(done) at=$&read_at",
         "let vd = v(outp) - v(outn)",
         "meas tran count_periods trig vd val=0 rise=1 td=600n targ vd val=0 rise=501 td=600n",

@@ -203,9 +203,11 @@ def device_sources(flat, code):
         ("Xrb_n", "x.xvco.xvaractor.xrb_n", "resistor", None),
     ]
 
-    # the b4 segment noise reaches the tail node through its switch
-    if code >> 4 & 1:
-        sources.append(("Xtail_b4", f"x.{core}.xtail_b4", "mos", (tail, "0")))
+    # each set bit's tail segment reaches the tail node through its switch
+    for bit in range(5):
+        segment = f"x.{core}.xtail_b{bit}"
+        if code >> bit & 1 and segment in flat.elements:
+            sources.append((f"Xtail_b{bit}", segment, "mos", (tail, "0")))
 
     # every on unit sees the same tank, so one unit stands for all of them
     if code:
@@ -303,7 +305,7 @@ def main():
 
     result = estimate(noise, OFFSET, static)
     elapsed = time.monotonic() - bench.started
-    print("# left out: bank bias resistors, segment switch, buffer and divider devices,"
+    print("# left out: bank bias resistors, segment switches, buffer and divider devices,"
           " bench source resistors")
     print(f"# wall time {elapsed:.0f} s, {bench.runs + len(ports) + 1} oscillation runs")
     print(f"f_osc_ghz = {isf.frequency / 1e9:.5f}")

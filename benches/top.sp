@@ -55,7 +55,7 @@ aband_cal [clk_ref_d rst_n_d start_d div_clk_d window2 window1 window0
 
 * Digital to analog bridges
 abridge_out [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d]
-+ [band4_drive band3_drive band2_drive band1_drive band0_drive done busy error] bridge_out
++ [band4_drive band3_drive band2_drive band1_drive band0_drive done busy cal_error] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 
 * Band code into the IP
@@ -72,7 +72,7 @@ Xband0_buf band0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save outp outn done error b4 b3 b2 b1 b0
+save outp outn done cal_error b4 b3 b2 b1 b0
 
 * Run the search and hold the final band
 * The 5 ps step cap keeps the zero-crossing error far below 1 MHz.
@@ -80,7 +80,7 @@ tran 5p 3.3u 0 5p
 
 * Read the outcome
 meas tran done_level find v(done) at=3.2u
-meas tran error_level find v(error) at=3.2u
+meas tran error_level find v(cal_error) at=3.2u
 meas tran done_at when v(done)=0.8 rise=1
 let done = done_level gt 0.8
 let error = error_level gt 0.8

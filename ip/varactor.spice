@@ -12,9 +12,11 @@ Xcc_p outp gate_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 Xcc_n outn gate_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * Gate bias
-* About 20 kOhm: small against the gate's leakage, large against the tank
-Xrb_p gate_p vgb vss sky130_fd_pr__res_high_po w=0.35 l=21
-Xrb_n gate_n vgb vss sky130_fd_pr__res_high_po w=0.35 l=21
+* About 20 kOhm: small against the gate's leakage, large against the tank.
+* The resistors sit over an n-well tied to vdd, because the gates peak above
+* 2 V at ff_cold and would stress the oxide to a grounded substrate.
+Xrb_p gate_p vgb vdd sky130_fd_pr__res_high_po w=0.35 l=21
+Xrb_n gate_n vgb vdd sky130_fd_pr__res_high_po w=0.35 l=21
 
 * Inversion varactors
 * Source, drain and body on vtune in an isolated p-well, so no body effect

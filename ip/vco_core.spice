@@ -28,30 +28,31 @@ Xmid_p bias bit vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .subckt vco_core vdd vss vmid outp outn tail_bias b0 b1 b2 b3 b4
 
 * Cross-coupled pair
-* Sized for the ss_cold stack at 1.62 V: about 0.13 V overdrive on each side
-* at 1.5 mA, with 0.1 V left for the tail.
+* Sized for the ss_cold stack at 1.62 V, with 0.1 V left for the tail. The
+* pfets are kept narrower than the nfets so that the tank common mode stays
+* low enough for the peak to clear 1.98 V at ff_cold.
 Xn_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 Xn_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-Xp_p outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-Xp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+Xp_p outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+Xp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * Tail mirror
-* 30 times the 20 um reference in the bias block gives 3 mA; long channel for
-* low flicker and a Vdsat near 0.1 V.
-Xtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+* 27 times the 20 um reference in the bias block gives 2.7 mA; long channel
+* for low flicker and a Vdsat near 0.1 V.
+Xtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=540 l=0.5 nf=54 ad=78.3 as=81.2 pd=555.7 ps=576.2
 
 * Code-weighted tail segments
-* Each bank bit adds tail current in proportion to its capacitance, 30 uA per
+* Each bank bit adds tail current in proportion to its capacitance, 27 uA per
 * unit, so the current follows the tank's parallel resistance and the amplitude
-* stays flat from code 0 (3 mA) to code 31 (3.9 mA). A single step at b4 moved
+* stays flat from code 0 (2.7 mA) to code 31 (3.5 mA). A single step at b4 moved
 * the amplitude by a quarter at the 15/16 boundary and pulled the frequency by
 * 2%. Segments are switched at the drain, not the gate, so that setting a bit
 * draws no charge from the filtered tail_bias node.
-Xtail_b0 segment0 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xtail_b1 segment1 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-Xtail_b2 segment2 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-Xtail_b3 segment3 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-Xtail_b4 segment4 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
+Xtail_b0 segment0 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38
+Xtail_b1 segment1 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.5 nf=2 ad=1.566 as=3.132 pd=11.38 ps=22.76
+Xtail_b2 segment2 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.5 nf=4 ad=3.132 as=4.698 pd=22.76 ps=34.14
+Xtail_b3 segment3 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=0.5 nf=8 ad=6.264 as=7.83 pd=45.52 ps=56.9
+Xtail_b4 segment4 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.5 nf=16 ad=12.53 as=14.09 pd=91.04 ps=102.4
 * About 10 mV drop at each segment's current
 Xseg_switch0 tail b0 segment0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xseg_switch1 tail b1 segment1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
