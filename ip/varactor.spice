@@ -7,9 +7,9 @@
 .subckt varactor vdd vss outp outn vtune vgb
 
 * Coupling caps
-* About five times the varactor's largest capacitance, 1.25 pF each
-Xcc_p outp gate_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-Xcc_n outn gate_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* About five times the varactor's largest capacitance, 1.6 pF each
+Xcc_p outp gate_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+Xcc_n outn gate_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * Gate bias
 * About 20 kOhm: small against the gate's leakage, large against the tank.
@@ -20,9 +20,9 @@ Xrb_n gate_n vgb vdd sky130_fd_pr__res_high_po w=0.35 l=21
 
 * Inversion varactors
 * Source, drain and body on vtune in an isolated p-well, so no body effect
-* moves the inflection. 30 um2 of gate gives about 40 MHz of tuning at the top
-* of the band.
-Xvar_p vtune gate_p vtune vtune sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.44 pd=71.64 ps=83.58
-Xvar_n vtune gate_n vtune vtune sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.44 pd=71.64 ps=83.58
+* moves the inflection. 37 um2 of gate keeps the tuning range near twice the
+* largest bank step.
+Xvar_p vtune gate_p vtune vtune sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.7 ps=84.7
+Xvar_n vtune gate_n vtune vtune sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.7 ps=84.7
 
 .ends
