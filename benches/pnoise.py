@@ -37,9 +37,11 @@ STEP = 4e-12
 CHARGE = 20e-15
 STEPS_PER_PERIOD = 100
 
-# Small DC currents that move the slow bias nodes by about 10 mV
-TAIL_BIAS_NUDGE = 20e-9
-VGB_NUDGE = 80e-9
+# Small DC currents that move the slow bias nodes by about 10 mV. The varactor
+# gates are slow nodes too (Rb with the coupling caps), and impulses there pile
+# up over a 32-impulse run, so their Rb noise goes through the static path.
+NUDGES = {"xvco.tail_bias": 20e-9, "xvco.vgb": 80e-9,
+          "xvco.xvaractor.gate_p": 0.5e-6, "xvco.xvaractor.gate_n": 0.5e-6}
 
 
 def load_cells(netlist_path):
@@ -135,7 +137,7 @@ class Bench:
 
     # settle vtune on the nearest codes by secant steps
     def search(self):
-        save = ("xvco.tail_bias", "xvco.vgb")
+        save = tuple(NUDGES)
         candidates, frequencies = self.search_code(save)
         points = {code: [(0.9, *frequencies[code])] for code in candidates}
         slopes = {code: TUNE_SLOPE for code in candidates}
@@ -171,7 +173,7 @@ class Bench:
 
     # measure df/dV of a slow bias node from a small DC shift
     def static_sensitivity(self, code, vtune, base, nudges):
-        save = ("xvco.tail_bias", "xvco.vgb")
+        save = tuple(nudges)
         requests = [(f"static_{node.split('.')[-1]}", code, vtune,
                      (f"Inudge_{index} 0 {node} {current:.6e}",), save)
                     for index, (node, current) in enumerate(nudges.items())]
@@ -198,16 +200,15 @@ def device_sources(flat, code):
         ("Xp_p", f"x.{core}.xp_p", "mos", None),
         ("Xp_n", f"x.{core}.xp_n", "mos", None),
         ("Xtail", f"x.{core}.xtail", "mos", None),
+        ("Xtail_rs", f"x.{core}.xtail_rs", "kit_resistor", None),
         ("R1 inductor loss", "r.xvco.xinductor.r1", "resistor", None),
-        ("Xrb_p", "x.xvco.xvaractor.xrb_p", "resistor", None),
-        ("Xrb_n", "x.xvco.xvaractor.xrb_n", "resistor", None),
     ]
 
-    # each set bit's tail segment reaches the tail node through its switch
+    # each set bit's tail segment and its source resistor
     for bit in range(5):
-        segment = f"x.{core}.xtail_b{bit}"
-        if code >> bit & 1 and segment in flat.elements:
-            sources.append((f"Xtail_b{bit}", segment, "mos", (tail, "0")))
+        if code >> bit & 1:
+            sources.append((f"Xtail_b{bit}", f"x.{core}.xtail_b{bit}", "mos", None))
+            sources.append((f"Xseg_rs{bit}", f"x.{core}.xseg_rs{bit}", "kit_resistor", None))
 
     # every on unit sees the same tank, so one unit stands for all of them
     if code:
@@ -227,11 +228,11 @@ def port_of(element, kind, override):
 def density_deck(element, kind):
     if kind == "mos":
         return ("d", "g", "s", "b"), element.line("Xdevice", ["d", "g", "s", "b"])
-    if element.name.startswith("r."):
-        return ("a", "b"), element.line("Rdevice", ["a", "b"])
-    if len(element.nodes) != 3 or element.nodes[2] != "0":
-        raise NetlistError(f"{element.name}: expected a kit resistor with its body on vss")
-    return ("a", "b"), element.line("Xdevice", ["a", "b", "0"])
+    if kind == "kit_resistor":
+        return ("a", "b"), element.line("Xdevice", ["a", "b", "0"])
+    if not element.name.startswith("r."):
+        raise NetlistError(f"{element.name}: expected a plain resistor")
+    return ("a", "b"), element.line("Rdevice", ["a", "b"])
 
 
 def main():
@@ -285,8 +286,8 @@ def main():
         noise.append(NoiseSource(label, h, scale * table[:, 0], scale * table[:, 1]))
 
     # add the slow bias nodes through their static sensitivity
-    sensitivities = bench.static_sensitivity(code, vtune, base, {
-        "xvco.tail_bias": TAIL_BIAS_NUDGE, "xvco.vgb": VGB_NUDGE})
+    flat.require(*NUDGES)
+    sensitivities = bench.static_sensitivity(code, vtune, base, NUDGES)
     static = []
     for node, sensitivity in sensitivities.items():
         density = node_noise(bench.header, bench.netlist(code, vtune), node, [OFFSET],
@@ -306,7 +307,7 @@ def main():
     result = estimate(noise, OFFSET, static)
     elapsed = time.monotonic() - bench.started
     print("# left out: bank bias resistors, segment switches, buffer and divider devices,"
-          " bench source resistors")
+          " bench source resistors; bias block devices enter only through tail_bias and vgb")
     print(f"# wall time {elapsed:.0f} s, {bench.runs + len(ports) + 1} oscillation runs")
     print(f"f_osc_ghz = {isf.frequency / 1e9:.5f}")
     print(f"code = {code}")

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gasket.netlist import flatten, parse_subcircuits  # noqa: E402
 from gasket.stress import device_pairs, largest_pair, ngspice_pair_max  # noqa: E402
 
+ANALOG_BLOCKS = ("xcore", "xvaractor", "xbias")
 TOP_NODES = "vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16".split()
 
 # Flatten the top as simulated
@@ -22,3 +23,9 @@ pair_max = ngspice_pair_max(folder / "stress.raw", pairs, folder)
 volts, device, pair = largest_pair(pairs, pair_max)
 print(f"stress: worst pair {pair} of {device}")
 print(f"max_pair_v = {volts:.4f}")
+
+# Report the oscillator's own blocks apart from the clocked logic
+analog = [entry for entry in pairs if entry[0].split(".")[2] in ANALOG_BLOCKS]
+volts, device, pair = largest_pair(analog, pair_max)
+print(f"stress: worst pair in core, varactor and bias is {pair} of {device}")
+print(f"max_pair_analog_v = {volts:.4f}")

@@ -30,24 +30,28 @@ Ikick outp outn PWL(0 0 20n 0 20.05n 1u 20.1n 0)
 Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco
 
 * Tail replica
-* Same device as the tail, biased at the measured tail_bias, for its Vdsat
+* Same device as the tail, at the tail's measured Vgs, for its Vdsat
 Vreplica_gate replica_gate 0 0.75
 Vreplica_drain replica_drain 0 0.5
-Xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8 w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+Xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8 w=1080 l=1 nf=108 ad=156.6 as=159.5 pd=1111 ps=1132
 
 .control
 set num_threads=1
-save v(xvco.xcore.tail) v(xvco.xcore.segment4) v(xvco.tail_bias)
+save v(xvco.xcore.tail) v(xvco.xcore.tail_source) v(xvco.xcore.segment4) v(xvco.xcore.segment4_source) v(xvco.tail_bias)
 tran 5p 540n 0 5p
 
-* Lowest tail and segment drain on each code
-meas tran tail_0 min v(xvco.xcore.tail) from=330n to=360n
-meas tran tail_15 min v(xvco.xcore.tail) from=390n to=420n
-meas tran tail_16 min v(xvco.xcore.tail) from=450n to=480n
-meas tran tail_31 min v(xvco.xcore.tail) from=510n to=540n
-meas tran segment_16 min v(xvco.xcore.segment4) from=450n to=480n
-meas tran segment_31 min v(xvco.xcore.segment4) from=510n to=540n
-meas tran bias avg v(xvco.tail_bias) from=330n to=540n
+* Lowest tail and b4 segment Vds on each code
+let tail_vds = v(xvco.xcore.tail) - v(xvco.xcore.tail_source)
+let segment_vds = v(xvco.xcore.segment4) - v(xvco.xcore.segment4_source)
+meas tran tail_0 min tail_vds from=330n to=360n
+meas tran tail_15 min tail_vds from=390n to=420n
+meas tran tail_16 min tail_vds from=450n to=480n
+meas tran tail_31 min tail_vds from=510n to=540n
+meas tran segment_16 min segment_vds from=450n to=480n
+meas tran segment_31 min segment_vds from=510n to=540n
+meas tran gate avg v(xvco.tail_bias) from=330n to=540n
+meas tran source avg v(xvco.xcore.tail_source) from=330n to=540n
+let bias = gate - source
 compose lows values $&tail_0 $&tail_15 $&tail_16 $&tail_31 $&segment_16 $&segment_31
 let lowest = vecmin(lows)
 let bias_value = bias

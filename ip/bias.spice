@@ -3,20 +3,25 @@
 .subckt bias vdd vss iref en vmid tail_bias vgb
 
 * Reference diode
-* 20 um at 100 uA, one thirtieth of the tail
-Xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 40 um at 100 uA, one twenty-seventh of the tail, degenerated like it
+Xref iref iref ref_source vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xref_rs ref_source vss vss sky130_fd_pr__res_high_po w=1 l=0.85
 
 * Tail bias filter
-* 500 kOhm and a 20 pF gate cap put the corner near 16 kHz, well below the
-* 1 MHz offset where tail noise matters.
+* 500 kOhm and a 40 pF gate cap put the corner near 8 kHz. The resistor's own
+* noise at 1 MHz falls with the capacitance, and it reaches the phase
+* through the tail current.
 Xrfilt iref filtered vss sky130_fd_pr__res_high_po w=0.35 l=550
-Xcfilt vss filtered vss vss sky130_fd_pr__nfet_01v8 w=500 l=5 nf=50 ad=72.5 as=75.4 pd=511.6 ps=540.6
+Xcfilt vss filtered vss vss sky130_fd_pr__nfet_01v8 w=1000 l=5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
 
 * Enable
 Xen_inv_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xen_inv_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xpass_n tail_bias en filtered vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-Xpass_p tail_bias en_n filtered vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* The pass gate sits after the filter, so its thermal noise reaches the tail
+* gates unfiltered. Wide lvt devices keep it near 30 Ohm, also at ss_cold
+* where it passes 0.88 V from a 1.62 V gate.
+Xpass_n tail_bias en filtered vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xpass_p tail_bias en_n filtered vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 Xtail_off tail_bias en_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Filter bypass
@@ -36,7 +41,8 @@ Xbypass iref late_n filtered vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad
 
 * Varactor gate bias source
 * A twentieth of the reference, mirrored up from vdd into the replica
-Xvg_sink vg_mirror iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xvg_sink vg_mirror iref vg_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvg_rs vg_source vss vss sky130_fd_pr__res_high_po w=0.35 l=13.2
 Xvg_diode vg_mirror vg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 Xvg_source replica vg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 

@@ -38,9 +38,14 @@ Xp_p outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=3
 Xp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * Tail mirror
-* 27 times the 20 um reference in the bias block gives 2.7 mA; long channel
-* for low flicker and a Vdsat near 0.1 V.
-Xtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=540 l=0.5 nf=54 ad=78.3 as=81.2 pd=555.7 ps=576.2
+* 27 times the 40 um reference in the bias block gives 2.7 mA. The 1 um
+* channel and 1080 um2 of gate keep its flicker below the tank's noise, with
+* a Vdsat near 0.1 V. The 24 Ohm source resistor drops
+* 66 mV, as the reference's does, and divides the tail's flicker and the
+* tail_bias noise by about 2.3, because they reach the phase through the
+* frequency's sensitivity to tail current.
+Xtail tail tail_bias tail_source vss sky130_fd_pr__nfet_01v8 w=1080 l=1 nf=108 ad=156.6 as=159.5 pd=1111 ps=1132
+Xtail_rs tail_source vss vss sky130_fd_pr__res_high_po w=24 l=0.5
 
 * Code-weighted tail segments
 * Each bank bit adds tail current in proportion to its capacitance, 27 uA per
@@ -49,11 +54,17 @@ Xtail tail tail_bias vss vss sky130_fd_pr__nfet_01v8 w=540 l=0.5 nf=54 ad=78.3 a
 * the amplitude by a quarter at the 15/16 boundary and pulled the frequency by
 * 2%. Segments are switched at the drain, not the gate, so that setting a bit
 * draws no charge from the filtered tail_bias node.
-Xtail_b0 segment0 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38
-Xtail_b1 segment1 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.5 nf=2 ad=1.566 as=3.132 pd=11.38 ps=22.76
-Xtail_b2 segment2 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.5 nf=4 ad=3.132 as=4.698 pd=22.76 ps=34.14
-Xtail_b3 segment3 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=0.5 nf=8 ad=6.264 as=7.83 pd=45.52 ps=56.9
-Xtail_b4 segment4 tail_bias vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.5 nf=16 ad=12.53 as=14.09 pd=91.04 ps=102.4
+Xtail_b0 segment0 tail_bias segment0_source vss sky130_fd_pr__nfet_01v8 w=10.8 l=1 ad=3.132 as=3.132 pd=22.18 ps=22.18
+Xtail_b1 segment1 tail_bias segment1_source vss sky130_fd_pr__nfet_01v8 w=21.6 l=1 nf=2 ad=3.132 as=6.264 pd=22.18 ps=44.36
+Xtail_b2 segment2 tail_bias segment2_source vss sky130_fd_pr__nfet_01v8 w=43.2 l=1 nf=4 ad=6.264 as=9.396 pd=44.36 ps=66.54
+Xtail_b3 segment3 tail_bias segment3_source vss sky130_fd_pr__nfet_01v8 w=86.4 l=1 nf=8 ad=12.53 as=15.66 pd=88.72 ps=110.9
+Xtail_b4 segment4 tail_bias segment4_source vss sky130_fd_pr__nfet_01v8 w=172.8 l=1 nf=16 ad=25.06 as=28.19 pd=177.4 ps=199.6
+* Segment source resistors, scaled like the main tail's
+Xseg_rs0 segment0_source vss vss sky130_fd_pr__res_high_po w=1 l=6.4
+Xseg_rs1 segment1_source vss vss sky130_fd_pr__res_high_po w=1 l=2.6
+Xseg_rs2 segment2_source vss vss sky130_fd_pr__res_high_po w=2 l=2.6
+Xseg_rs3 segment3_source vss vss sky130_fd_pr__res_high_po w=4 l=2.6
+Xseg_rs4 segment4_source vss vss sky130_fd_pr__res_high_po w=8 l=2.6
 * About 10 mV drop at each segment's current
 Xseg_switch0 tail b0 segment0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xseg_switch1 tail b1 segment1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
