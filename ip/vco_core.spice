@@ -1,14 +1,14 @@
 * VCO core: pair, tail and switched bank
 
 * Bank unit
-* One unit is a 23 fF differential step. Its switch is biased to vss while on
+* One unit is a 24 fF differential step. Its switch is biased to vss while on
 * and to vmid while off through res_high_po, so an off switch never sees a
 * junction forward biased or more than vdd across any pair.
 .subckt bank_unit outp outn gate bias vss
-* 48 fF each side, 4.8 um square. The step is a quarter above what tt alone
+* 50 fF each side, 4.9 um square. The step is a quarter above what tt alone
 * needs, because the low MIM corner at ff_cold lifts the whole band by 6%.
-Xtop_p outp plate_p sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-Xtop_n outn plate_n sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+Xtop_p outp plate_p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+Xtop_n outn plate_n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 * 8 um keeps the branch Q near 40 at 2.4 GHz
 Xswitch plate_p gate plate_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 * 100 kOhm, far above the MIM reactance so an off unit adds little loss

@@ -59,7 +59,20 @@ Code 0 has every bank switch off and gives the highest frequency. Code 31 gives 
 
 ## Benches and cost
 
-COST_TABLE
+The cost of a simulation was measured before the long benches were written, at tt with the 5 ps maximum step that frequency accuracy needs (the trapezoidal rule lowers an LC frequency by about (wh)^2/12). In plain ngspice, 20 ns of the core with its bias and inductor took 2.5 s, taken as the difference of a 20 ns and a 120 ns run. The whole IP, with the buffer and divider, runs at about 0.21 s per simulated nanosecond in the sign-off runs (the startup bench, 620 ns in 128 s). Every bench runs in CI. The minutes below are one run's CPU time on this machine, from `signoff sim` at the corner named, while the machine carried other runs.
+
+| Bench | What it runs | Runs in CI | CPU minutes per run |
+|---|---|---|---|
+| bands | three tune passes (0.3, 0.9, 1.5 V), each stepping all 32 codes, whole top | 4 corners and 8 mismatch samples at tt | 9 (tt) |
+| startup | code 31 at vtune 0.3 V, enable after a settled bias | 4 corners, and 4 more for each of two planted faults | 2.1 (tt) |
+| stress | codes 0, 15, 16 and 31 at vtune 0.3 and 1.5 V, every terminal pair | ff_cold | 3 |
+| tail | tail Vds against a replica's Vdsat, codes 0, 15, 16 and 31 | ss_cold | 2 |
+| power | supply power of the whole IP on code 31 | tt | 1.5 |
+| buffer | loop gain in AC and self-bias after a supply ramp | 4 corners | 0.3 |
+| pnoise | code and tune search to 2.44 GHz, then the ISF estimate | 4 corners | 6 (tt) |
+| first | divider at the top of the band, then two searches up to the first decision | 4 corners | 12 (tt) |
+| top | whole IP with band_cal in d_cosim, whole search with the 8-cycle window | tt | 20 (tt, loaded machine) |
+
 
 ## Open items
 

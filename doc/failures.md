@@ -44,7 +44,7 @@ The first stress run at ff_cold reached 2.29 V, above the 1.98 V limit. The divi
 
 ## Band shifted up at ff_cold
 
-The bands at ff_cold sat 6% above tt, because the low MIM corner acts on the bank, the fixed capacitors and the coupling capacitors. Code 31 reached only 2.418 GHz against the 2.36 GHz limit. The bank unit was widened from 4.3 to 4.8 um and the varactor by the same share, which brings code 31 to 2.348 GHz at ff_cold.
+The bands at ff_cold sat 6% above tt, because the low MIM corner acts on the bank, the fixed capacitors and the coupling capacitors. Code 31 reached only 2.418 GHz against the 2.36 GHz limit. The bank unit was widened from 4.3 to 4.9 um and the varactor by a similar share, which brings code 31 below 2.36 GHz at ff_cold.
 
 ## Logic outputs stalled the time step
 
