@@ -81,12 +81,12 @@ The architecture was reviewed by reading and hand calculation before design bega
      - Setting b4 during the search pulls the filtered tail bias down through the segment's gate charge, and the filter takes microseconds to recover.
      - degrades the first decision near the 15/16 boundary
      - The tail segments are switched at their drains, so their gates stay on tail_bias and draw no charge from the filter.
-     - ``bands`` bench prints the tail_bias step across the b4 rise
+     - row ``b4_bias_step`` of the project's configuration, from the ``bands`` bench at every corner
    * - R4
      - No bench runs the divider at the top of the band at slow corners.
      - hides a divider failure
      - The ``first`` bench also runs code 0 at vtune 1.5 V at every corner and requires div16 to be exactly a sixteenth of the VCO.
-     - ``first`` bench
+     - row ``divider_top`` of the project's configuration, from the ``first`` bench
    * - R5
      - An impulse on a slowly filtered bias node (tail_bias, vgb) settles over tens of microseconds, so its phase cannot be read from a short run.
      - false fail or pass of phase_noise
