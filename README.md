@@ -14,7 +14,33 @@ gasket-lc is a self-calibrating 2.4 GHz LC VCO for a Bluetooth Low Energy synthe
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/vco.toml`, the run behind `make check`. Each row holds at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C). The worst corner is given. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+
+| Row | Limit | Worst figure | At |
+|---|---|---|---|
+| Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -113.9 dBc/Hz | ss_cold |
+| Phase noise at typical (stretch) | at most -118 dBc/Hz | -114.5 dBc/Hz, missed | tt |
+| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.3475 GHz | ff_cold |
+| Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5981 GHz | ss_hot |
+| Least overlap of adjacent bands | at least 0 MHz | 15.35 MHz | ss_hot |
+| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.53 | tt, sample 5 |
+| Differential peak amplitude, code 31 | at least 0.8 V | 0.918 V | ss_hot |
+| Start-up to 90% of final amplitude | at most 200 ns | 111 ns | ss_hot |
+| Largest voltage across any device's terminals | at most 1.98 V | 2.29 V, missed | ff_cold |
+| Tail saturation margin over the cycle | at least 0 V | 0.113 V | ss_cold |
+| Supply power of the whole IP | at most 18 mW | 6.67 mW | tt |
+| First search decision, VCO 100 MHz above and below target | correct | correct | every corner |
+| Whole search on transistors, 8-cycle window | at most 80 MHz | 3.8 MHz (band 16, 2.4358 GHz, 2.6 us) | tt |
+| Buffer phase margin | at least 45 deg | 60.3 deg | ss_cold |
+| Buffer self-bias settling | at most 200 ns | 3.3 ns | ff_cold |
+| div16 exactly a sixteenth at the top of the band | exact | exact | every corner |
+| tail_bias step when b4 is set | at most 10 mV | 13.0 mV, missed | ss_cold |
+
+![Bands at tt](doc/bands_tt.png)
+
+The plot shows each code's tuning range at tt from the same run's bands bench, drawn by `scripts/plot_bands.py` from the bench's log.
+
+The model, the logic bench and the OpenROAD flow are not built yet, so their rows are not measured. Every row that is missed or not measured stands in `signoff/pending` with its reason.
 
 ## Quick start
 
