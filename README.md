@@ -14,7 +14,7 @@ gasket-lc is a self-calibrating 2.4 GHz LC VCO for a Bluetooth Low Energy synthe
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/vco.toml`, the run behind `make check`. Each row holds at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C). The worst corner is given. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/vco.toml`, the run behind `make check`. Each row is judged at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C). The worst corner is given. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
@@ -98,6 +98,8 @@ The cost of a simulation was measured before the long benches were written, at t
 | pnoise | code and tune search to 2.44 GHz, then the ISF estimate | 4 corners | 6 (tt) |
 | first | divider at the top of the band, then two searches up to the first decision | 4 corners | 12 (tt) |
 | top | whole IP with band_cal in d_cosim, whole search with the 8-cycle window | tt | 20 (tt, loaded machine) |
+
+A whole `.ci/run` in a clean clone took about 51 minutes of wall time on 8 cores, 39 of them in the spec rows and 9 in the planted faults.
 
 
 ## Open items
