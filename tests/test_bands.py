@@ -1,0 +1,64 @@
+"""Band coverage tests"""
+
+import numpy as np
+import pytest
+
+from gasket.bands import BandError, coverage, read_bands
+
+
+def log_text(table, tunes=(0.3, 0.9, 1.5)):
+    lines = ["Circuit: bands", "some ngspice chatter"]
+    for code, row in enumerate(table):
+        for tune, value in zip(tunes, row):
+            lines.append(f"band code {code} vtune {tune} f_ghz {value}")
+    return "\n".join(lines)
+
+
+def ladder(codes=32, top=2.62, step=0.010, tune=0.025):
+    middle = top - step * np.arange(codes)
+    return np.column_stack([middle - tune / 2, middle, middle + tune / 2])
+
+
+def test_known_ladder():
+    print("bands: uniform 10 MHz steps with 25 MHz of tuning")
+    figures = coverage(read_bands(log_text(ladder())))
+    assert figures["f_high_ghz"] == pytest.approx(2.6325)
+    assert figures["f_low_ghz"] == pytest.approx(2.62 - 0.31 - 0.0125)
+    assert figures["overlap_min_mhz"] == pytest.approx(15.0)
+    assert figures["overlap_frac"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("position", [3, 27])
+def test_worst_step_found_anywhere(position):
+    print(f"bands: one wide step after code {position}")
+    table = ladder()
+    table[position + 1:] -= 0.012
+    figures = coverage(read_bands(log_text(table)))
+    assert figures["worst_code"] == position
+    assert figures["overlap_min_mhz"] == pytest.approx(3.0)
+    assert figures["overlap_frac"] == pytest.approx(3.0 / 22.0)
+
+
+def test_tune_direction_matters():
+    table = ladder()[:, ::-1]
+    with pytest.raises(BandError):
+        coverage(read_bands(log_text(table)))
+
+
+def test_missing_code_fails():
+    text = "\n".join(line for line in log_text(ladder()).splitlines() if "code 17 vtune 0.9" not in line)
+    with pytest.raises(BandError, match="code 17"):
+        read_bands(text)
+
+
+def test_failed_measure_fails():
+    text = log_text(ladder()).replace("band code 5 vtune 1.5 f_ghz", "band code 5 vtune 1.5 f_ghz nan x")
+    with pytest.raises(BandError):
+        read_bands(text)
+
+
+def test_empty_frequency_fails():
+    lines = log_text(ladder()).splitlines()
+    lines[10] = lines[10].rsplit(" ", 1)[0] + " "
+    with pytest.raises(BandError):
+        read_bands("\n".join(lines))
