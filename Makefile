@@ -5,11 +5,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all calibrate check test decks pending clean
+.PHONY: all calibrate check test decks pending clean crossings
 
 all: logic decks calibrate
 
 include make/logic.mk
+include make/layout.mk
 
 # Regenerate the scripted decks
 decks: benches/bands.sp
@@ -38,3 +39,11 @@ pending:
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the corner crossings, outside CI
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_cold_lowcap,ff_cold_highcap
+crossings: logic decks extracted
+	$(SIGNOFF) sim make/crossings_core.toml core --corner $(CROSSING_CORNERS) --out build/crossings/core
+	@for bench in cv buffer divider; do \
+	    $(SIGNOFF) sim make/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench || exit 1; \
+	done

@@ -12,9 +12,8 @@ Xbuffer vdd vss outp outn clk clk_dummy buffer
 Xdivider vdd vss clk div16 divider
 
 * Wire load estimates
-Cw_outp outp vss 15f
-Cw_outn outn vss 15f
-Cw_tail tail_bias vss 5f
+* The core is drawn, so its ports (outp, outn, tail_bias) carry their wiring
+* in its extracted netlist and have no estimate here.
 Cw_vgb vgb vss 10f
 Cw_clk clk vss 5f
 Cw_div div16 vss 5f

@@ -5,12 +5,13 @@
 * and to vmid while off through res_high_po, so an off switch never sees a
 * junction forward biased or more than vdd across any pair.
 .subckt bank_unit outp outn gate bias vss
-* 50 fF each side, 4.9 um square. The step is a quarter above what tt alone
-* needs, because the low MIM corner at ff_cold lifts the whole band by 6%.
-Xtop_p outp plate_p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-Xtop_n outn plate_n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-* 8 um keeps the branch Q near 40 at 2.4 GHz
-Xswitch plate_p gate plate_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* 56 fF each side, 5.2 um square. Slow devices with low MIM hold the least
+* tank capacitance, and the bottom of the band must still reach 2.36 GHz there.
+Xtop_p outp plate_p sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+Xtop_n outn plate_n sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+* 8 um. A hand estimate of its on-resistance puts the on branch's Q at 20
+* to 30 at 2.4 GHz.
+Xswitch plate_p gate plate_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 100 kOhm, far above the MIM reactance so an off unit adds little loss
 Xbias_p plate_p bias vss sky130_fd_pr__res_high_po w=0.35 l=110
 Xbias_n plate_n bias vss sky130_fd_pr__res_high_po w=0.35 l=110
@@ -44,21 +45,20 @@ Xp_n outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=3
 * 66 mV, as the reference's does, and divides the tail's flicker and the
 * tail_bias noise by about 2.3, because they reach the phase through the
 * frequency's sensitivity to tail current.
-Xtail tail tail_bias tail_source vss sky130_fd_pr__nfet_01v8 w=1080 l=1 nf=108 ad=156.6 as=159.5 pd=1111 ps=1132
-Xtail_rs tail_source vss vss sky130_fd_pr__res_high_po w=24 l=0.5
+Xtail tail tail_bias tail_source vss sky130_fd_pr__nfet_01v8 w=1080 l=1 nf=25 ad=313.2 as=313.2 pd=2174.5 ps=2174.5
+Xtail_rs tail_source vss vss sky130_fd_pr__res_high_po w=24 l=0.52
 
 * Code-weighted tail segments
 * Each bank bit adds tail current in proportion to its capacitance, 27 uA per
 * unit, so the current follows the tank's parallel resistance and the amplitude
-* stays flat from code 0 (2.7 mA) to code 31 (3.5 mA). A single step at b4 moved
-* the amplitude by a quarter at the 15/16 boundary and pulled the frequency by
-* 2%. Segments are switched at the drain, not the gate, so that setting a bit
-* draws no charge from the filtered tail_bias node.
+* stays flat from code 0 (2.7 mA) to code 31 (3.5 mA). Segments are switched at
+* the drain, not the gate, so that setting a bit draws no charge from the
+* filtered tail_bias node.
 Xtail_b0 segment0 tail_bias segment0_source vss sky130_fd_pr__nfet_01v8 w=10.8 l=1 ad=3.132 as=3.132 pd=22.18 ps=22.18
-Xtail_b1 segment1 tail_bias segment1_source vss sky130_fd_pr__nfet_01v8 w=21.6 l=1 nf=2 ad=3.132 as=6.264 pd=22.18 ps=44.36
-Xtail_b2 segment2 tail_bias segment2_source vss sky130_fd_pr__nfet_01v8 w=43.2 l=1 nf=4 ad=6.264 as=9.396 pd=44.36 ps=66.54
-Xtail_b3 segment3 tail_bias segment3_source vss sky130_fd_pr__nfet_01v8 w=86.4 l=1 nf=8 ad=12.53 as=15.66 pd=88.72 ps=110.9
-Xtail_b4 segment4 tail_bias segment4_source vss sky130_fd_pr__nfet_01v8 w=172.8 l=1 nf=16 ad=25.06 as=28.19 pd=177.4 ps=199.6
+Xtail_b1 segment1 tail_bias segment1_source vss sky130_fd_pr__nfet_01v8 w=21.6 l=1 nf=1 ad=6.264 as=6.264 pd=43.78 ps=43.78
+Xtail_b2 segment2 tail_bias segment2_source vss sky130_fd_pr__nfet_01v8 w=43.2 l=1 nf=1 ad=12.528 as=12.528 pd=86.98 ps=86.98
+Xtail_b3 segment3 tail_bias segment3_source vss sky130_fd_pr__nfet_01v8 w=86.4 l=1 nf=2 ad=25.056 as=25.056 pd=173.96 ps=173.96
+Xtail_b4 segment4 tail_bias segment4_source vss sky130_fd_pr__nfet_01v8 w=172.8 l=1 nf=4 ad=50.112 as=50.112 pd=347.92 ps=347.92
 * Segment source resistors, scaled like the main tail's
 Xseg_rs0 segment0_source vss vss sky130_fd_pr__res_high_po w=1 l=6.4
 Xseg_rs1 segment1_source vss vss sky130_fd_pr__res_high_po w=1 l=2.6
@@ -68,15 +68,27 @@ Xseg_rs4 segment4_source vss vss sky130_fd_pr__res_high_po w=8 l=2.6
 * About 10 mV drop at each segment's current
 Xseg_switch0 tail b0 segment0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xseg_switch1 tail b1 segment1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xseg_switch2 tail b2 segment2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-Xseg_switch3 tail b3 segment3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-Xseg_switch4 tail b4 segment4 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+Xseg_switch2 tail b2 segment2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xseg_switch3 tail b3 segment3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xseg_switch4 tail b4 segment4 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
+
+* Dump switches
+* An off segment's current is steered to vdd through a device whose gate sits
+* on the bank bias line, vmid while the bit is clear and vss while it is set.
+* The segment drain then rests near the tail node's voltage, so setting the bit
+* moves neither the drain nor the gate charge that kicks tail_bias.
+Xdump0 vdd bias0 segment0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xdump1 vdd bias1 segment1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdump2 vdd bias2 segment2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xdump3 vdd bias3 segment3 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xdump4 vdd bias4 segment4 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
 
 * Fixed tank capacitance
-* Sets code 0 at vtune 1.5 V near 2.62 GHz. Two MIMs face opposite ways so
+* Sets code 0 at vtune 1.5 V near 2.62 GHz with the drawn core's wiring,
+* about 0.23 pF across the tank, included. Two MIMs face opposite ways so
 * that each side carries one bottom plate.
-Xfixed_p outp outn sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-Xfixed_n outn outp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+Xfixed_p outp outn sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+Xfixed_n outn outp sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 
 * Bank bias lines
 Xsel0 vdd vss vmid b0 bias0 bank_select
