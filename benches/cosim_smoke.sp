@@ -24,7 +24,7 @@ aband_cal [clk_ref_d rst_n_d start_d div_clk_d window2 window1 window0
 * Digital to analog bridges
 * Unknown outputs are driven to mid-rail so they show up in the checks.
 abridge_out [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d]
-+ [band4 band3 band2 band1 band0 done busy error] bridge_out
++ [band4 band3 band2 band1 band0 done busy cal_error] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=100p t_fall=100p
 
 * Tank stand-in
@@ -44,7 +44,7 @@ meas tran done_at when v(done)=0.9 rise=1
 meas tran reset_outputs find v(code) at=140n
 meas tran reset_done find v(done) at=140n
 meas tran final_code find v(code) at=3.9u
-meas tran final_error find v(error) at=3.9u
+meas tran final_error find v(cal_error) at=3.9u
 meas tran final_busy find v(busy) at=3.9u
 let search_time = done_at - start_at
 print search_time final_code

@@ -1,12 +1,12 @@
 Buffer and divider ratio
 
 .param fvco=2.9e9
-.param swing=0.45
+.param swing=0.4
 
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 
-* Tank sides at the smallest swing
+* Tank sides at the smallest swing, half the 0.8 V differential peak
 Vtankp tankp 0 sin({0.55*vdd} {swing} {fvco} 0 0 0)
 Vtankn tankn 0 sin({0.55*vdd} {swing} {fvco} 0 0 180)
 Rtankp tankp inp 150
@@ -27,6 +27,8 @@ tran 2p $&tstop 0 4p
 meas tran tfirst when v(div16)=0.8 rise=2
 meas tran tlast when v(div16)=0.8 rise=18
 let div_ratio = (tlast - tfirst) * fvco / 16
+let divider_ok = abs(div_ratio - 16) lt 0.01
 echo "div_ratio = $&div_ratio"
+echo "divider_ok = $&divider_ok"
 .endc
 .end

@@ -18,19 +18,19 @@ Rb2 code_source b2 1k
 Rb3 code_source b3 1k
 Rb4 code_source b4 1k
 
-* Enable and start kick
-Ven en_source 0 PWL(0 0 20n 0 20.1n {vdd})
+* Enabled at the operating point
+Ven en_source 0 {vdd}
 Ren en_source en 100
-Ikick outp outn PWL(0 0 20n 0 20.05n 1u 20.1n 0)
+Ikick outp outn PWL(0 0 1n 0 1.05n 2m 1.25n 2m 1.3n 0)
 
 Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco
 
 .control
 set num_threads=1
-save i(vdd) v(vdd) v(outp) v(outn)
-tran 5p 400n 0 5p
-meas tran supply avg i(vdd) from=300n to=400n
-meas tran supply_voltage avg v(vdd) from=300n to=400n
+save i(vdd) v(vdd)
+tran 5p 80n 0 5p
+meas tran supply avg i(vdd) from=30n to=80n
+meas tran supply_voltage avg v(vdd) from=30n to=80n
 let total = -supply * supply_voltage * 1000
 echo "total_mw = $&total"
 .endc

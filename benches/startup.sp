@@ -32,11 +32,11 @@ Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco
 .control
 set num_threads=1
 save v(outp) v(outn) v(xvco.tail_bias)
-tran 5p 620n 0 5p
+tran 5p 400n 0 5p
 let vdiff = v(outp) - v(outn)
 
 * Final amplitude and 90% crossing
-meas tran vfinal max vdiff from=580n to=620n
+meas tran vfinal max vdiff from=360n to=400n
 let threshold = 0.9 * vfinal
 meas tran t_cross when vdiff=$&threshold rise=1
 let t90 = (t_cross - 20.05e-9) * 1e9
@@ -45,7 +45,7 @@ echo "t90_ns = $&t90"
 
 * Tail bias at 200 ns against its settled value
 meas tran bias_200 find v(xvco.tail_bias) at=220n
-meas tran bias_end avg v(xvco.tail_bias) from=580n to=620n
+meas tran bias_end avg v(xvco.tail_bias) from=360n to=400n
 let bias_error = abs(bias_200 - bias_end) * 1000
 echo "tail_bias_error_mv = $&bias_error"
 .endc

@@ -10,22 +10,22 @@ Rmid vmid_source vmid 1k
 Vtune vtune_source 0 0.9
 Rtune vtune_source vtune 1k
 
-* Codes 0, 15, 16, 31 for 60 ns each from 300 ns
-Vb0 b0_source 0 PWL(0 0 360n 0 360.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd})
-Vb1 b1_source 0 PWL(0 0 360n 0 360.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd})
-Vb2 b2_source 0 PWL(0 0 360n 0 360.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd})
-Vb3 b3_source 0 PWL(0 0 360n 0 360.1n {vdd} 420n {vdd} 420.1n 0 480n 0 480.1n {vdd})
-Vb4 b4_source 0 PWL(0 0 420n 0 420.1n {vdd})
+* Codes 0, 15, 16, 31 for 30 ns each from 20 ns
+Vb0 b0_source 0 PWL(0 0 50n 0 50.1n {vdd} 80n {vdd} 80.1n 0 110n 0 110.1n {vdd})
+Vb1 b1_source 0 PWL(0 0 50n 0 50.1n {vdd} 80n {vdd} 80.1n 0 110n 0 110.1n {vdd})
+Vb2 b2_source 0 PWL(0 0 50n 0 50.1n {vdd} 80n {vdd} 80.1n 0 110n 0 110.1n {vdd})
+Vb3 b3_source 0 PWL(0 0 50n 0 50.1n {vdd} 80n {vdd} 80.1n 0 110n 0 110.1n {vdd})
+Vb4 b4_source 0 PWL(0 0 80n 0 80.1n {vdd})
 Rb0 b0_source b0 1k
 Rb1 b1_source b1 1k
 Rb2 b2_source b2 1k
 Rb3 b3_source b3 1k
 Rb4 b4_source b4 1k
 
-* Enable and start kick
-Ven en_source 0 PWL(0 0 20n 0 20.1n {vdd})
+* Enabled at the operating point
+Ven en_source 0 {vdd}
 Ren en_source en 100
-Ikick outp outn PWL(0 0 20n 0 20.05n 1u 20.1n 0)
+Ikick outp outn PWL(0 0 1n 0 1.05n 2m 1.25n 2m 1.3n 0)
 
 Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco
 
@@ -33,24 +33,24 @@ Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco
 * Same device as the tail, at the tail's measured Vgs, for its Vdsat
 Vreplica_gate replica_gate 0 0.75
 Vreplica_drain replica_drain 0 0.5
-Xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8 w=1080 l=1 nf=108 ad=156.6 as=159.5 pd=1111 ps=1132
+Xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8 w=1080 l=1 nf=25 ad=313.2 as=313.2 pd=2174.5 ps=2174.5
 
 .control
 set num_threads=1
 save v(xvco.xcore.tail) v(xvco.xcore.tail_source) v(xvco.xcore.segment4) v(xvco.xcore.segment4_source) v(xvco.tail_bias)
-tran 5p 540n 0 5p
+tran 5p 140n 0 5p
 
 * Lowest tail and b4 segment Vds on each code
 let tail_vds = v(xvco.xcore.tail) - v(xvco.xcore.tail_source)
 let segment_vds = v(xvco.xcore.segment4) - v(xvco.xcore.segment4_source)
-meas tran tail_0 min tail_vds from=330n to=360n
-meas tran tail_15 min tail_vds from=390n to=420n
-meas tran tail_16 min tail_vds from=450n to=480n
-meas tran tail_31 min tail_vds from=510n to=540n
-meas tran segment_16 min segment_vds from=450n to=480n
-meas tran segment_31 min segment_vds from=510n to=540n
-meas tran gate avg v(xvco.tail_bias) from=330n to=540n
-meas tran source avg v(xvco.xcore.tail_source) from=330n to=540n
+meas tran tail_0 min tail_vds from=30n to=50n
+meas tran tail_15 min tail_vds from=60n to=80n
+meas tran tail_16 min tail_vds from=90n to=110n
+meas tran tail_31 min tail_vds from=120n to=140n
+meas tran segment_16 min segment_vds from=90n to=110n
+meas tran segment_31 min segment_vds from=120n to=140n
+meas tran gate avg v(xvco.tail_bias) from=30n to=140n
+meas tran source avg v(xvco.xcore.tail_source) from=30n to=140n
 let bias = gate - source
 compose lows values $&tail_0 $&tail_15 $&tail_16 $&tail_31 $&segment_16 $&segment_31
 let lowest = vecmin(lows)

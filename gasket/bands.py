@@ -10,7 +10,7 @@ class BandError(ValueError):
     pass
 
 
-def read_bands(text, codes=32, tunes=(0.3, 0.9, 1.5)):
+def read_bands(text, codes=32, tunes=(0.3, 1.5)):
     """Frequency table [code, tune] in GHz from a bands log."""
     table = np.full((codes, len(tunes)), np.nan)
     for line in text.splitlines():
@@ -40,16 +40,17 @@ def read_bands(text, codes=32, tunes=(0.3, 0.9, 1.5)):
 def coverage(table):
     """Band edges and the least overlap of adjacent codes.
 
-    Columns are the low, middle and high tune. A higher code holds more
-    capacitance, so code k + 1 lies below code k.
+    Columns are the low and the high tune. A higher code holds more
+    capacitance, so code k + 1 lies below code k. A code's step is the mean
+    of its steps at the two ends of the tune range.
     """
-    low, middle, high = table[:, 0], table[:, 1], table[:, 2]
+    low, high = table[:, 0], table[:, -1]
     if np.any(high <= low):
         raise BandError("frequency does not rise with vtune on every code")
     overlap = high[1:] - low[:-1]
-    step = middle[:-1] - middle[1:]
+    step = ((low[:-1] - low[1:]) + (high[:-1] - high[1:])) / 2
     if np.any(step <= 0):
-        raise BandError("mid-tune frequency does not fall with every code step")
+        raise BandError("frequency does not fall with every code step")
     share = overlap / step
     return {
         "f_low_ghz": float(low[-1]),

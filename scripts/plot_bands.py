@@ -19,8 +19,7 @@ def main(log, output, title):
 
     # Draw each code's tuning range with its mid-tune point
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.vlines(codes, table[:, 0], table[:, 2], color="tab:blue", linewidth=3, label="vtune 0.3 to 1.5 V")
-    axes.plot(codes, table[:, 1], "k.", markersize=4, label="vtune 0.9 V")
+    axes.vlines(codes, table[:, 0], table[:, -1], color="tab:blue", linewidth=3, label="vtune 0.3 to 1.5 V")
     axes.axhspan(2.36, 2.52, color="tab:green", alpha=0.12, label="2.36 to 2.52 GHz")
     axes.set_xlabel("code")
     axes.set_ylabel("frequency (GHz)")

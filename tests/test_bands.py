@@ -6,7 +6,7 @@ import pytest
 from gasket.bands import BandError, coverage, read_bands
 
 
-def log_text(table, tunes=(0.3, 0.9, 1.5)):
+def log_text(table, tunes=(0.3, 1.5)):
     lines = ["Circuit: bands", "some ngspice chatter"]
     for code, row in enumerate(table):
         for tune, value in zip(tunes, row):
@@ -16,7 +16,7 @@ def log_text(table, tunes=(0.3, 0.9, 1.5)):
 
 def ladder(codes=32, top=2.62, step=0.010, tune=0.025):
     middle = top - step * np.arange(codes)
-    return np.column_stack([middle - tune / 2, middle, middle + tune / 2])
+    return np.column_stack([middle - tune / 2, middle + tune / 2])
 
 
 def test_known_ladder():
@@ -46,7 +46,7 @@ def test_tune_direction_matters():
 
 
 def test_missing_code_fails():
-    text = "\n".join(line for line in log_text(ladder()).splitlines() if "code 17 vtune 0.9" not in line)
+    text = "\n".join(line for line in log_text(ladder()).splitlines() if "code 17 vtune 1.5" not in line)
     with pytest.raises(BandError, match="code 17"):
         read_bands(text)
 
@@ -62,3 +62,15 @@ def test_empty_frequency_fails():
     lines[10] = lines[10].rsplit(" ", 1)[0] + " "
     with pytest.raises(BandError):
         read_bands("\n".join(lines))
+
+
+@pytest.mark.parametrize("low_shift, high_shift, overlap", [(0.016, 0.008, 7.0), (0.008, 0.016, -1.0)])
+def test_step_is_mean_of_both_tune_ends(low_shift, high_shift, overlap):
+    print(f"bands: step of {low_shift * 1e3:.0f} and {high_shift * 1e3:.0f} MHz more at the two tune ends")
+    table = ladder()
+    table[12:, 0] -= low_shift
+    table[12:, 1] -= high_shift
+    figures = coverage(read_bands(log_text(table)))
+    assert figures["worst_code"] == 11
+    assert figures["overlap_min_mhz"] == pytest.approx(overlap)
+    assert figures["overlap_frac"] == pytest.approx(overlap / 22.0)

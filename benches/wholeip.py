@@ -1,0 +1,148 @@
+"""Whole-IP deck pieces for the search benches"""
+
+import math
+import os
+import re
+import shutil
+from pathlib import Path
+
+from gasket.spice import SimulationError, control_block, run_ngspice
+
+ROOT = Path.cwd()
+CELLS = ("vco_core", "varactor", "bias", "buffer", "divider", "inductor")
+REFERENCE_PERIOD = 31.25e-9
+IMAGE = ROOT / "build" / "logic" / "band_cal_cosim.vvp"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+# A strong kick starts the settled runs near full amplitude within a few
+# tens of nanoseconds, so they need no long start-up.
+SETTLED_KICK = "Ikick outp outn pwl(0 0 1n 0 1.05n 2m 1.25n 2m 1.3n 0)"
+
+
+def environment(bench):
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{bench}: {', '.join(missing)} not set, run through signoff")
+    environment = {name: os.environ[name] for name in names}
+    Path(environment["SIGNOFF_DIR"], ".spiceinit").write_text(SPICEINIT)
+    return environment
+
+
+def standard_cells(header):
+    # Find the kit from the model includes of the header
+    for line in Path(header).read_text().splitlines():
+        match = re.match(r"\.include\s+\"?(\S+?)/libs\.tech/", line.strip())
+        if match:
+            library = Path(match.group(1)) / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+            if library.is_file():
+                return library
+    raise SimulationError(f"no standard cell library found from {header}")
+
+
+def logic_image(env):
+    # Copy the Icarus image into the run folder and name it there by a
+    # relative path, because ngspice lower-cases the paths of a netlist and
+    # a folder with capitals would hide the image from d_cosim.
+    if not IMAGE.is_file():
+        raise SimulationError(f"{IMAGE} not found, run make logic first")
+    shutil.copyfile(IMAGE, Path(env["SIGNOFF_DIR"]) / "band_cal_cosim.vvp")
+    return "band_cal_cosim.vvp"
+
+
+def preamble(env, title, settled):
+    includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], standard_cells(env["SIGNOFF_HEADER"]),
+                ROOT / "ip" / "vco.spice"]
+    for path in includes:
+        if not Path(path).is_file():
+            raise SimulationError(f"{path} not found")
+    lines = [title, *(f'.include "{path}"' for path in includes)]
+    lines += [
+        "",
+        "* Supplies and references",
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref 100u",
+        "Rref vdd iref 1meg",
+        "Vmid mid_source 0 0.9",
+        "Rmid mid_source vmid 1k",
+        "Rtie vdd tie_high 1k",
+        "",
+    ]
+    if settled:
+        lines += ["* Enabled at the operating point", "Ven en_source 0 {vdd}", SETTLED_KICK]
+    else:
+        lines += ["* Enable after power-up and start kick", "Ven en_source 0 pwl(0 0 5n 0 5.1n {vdd})",
+                  "Ikick outp outn pwl(0 0 5n 0 5.05n 1u 5.15n 1u 5.2n 0)"]
+    lines += ["Ren en_source en 50", "", "Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco"]
+    return lines
+
+
+def fixed_code(code, vtune):
+    lines = ["", f"* Code {code} at vtune {vtune} V",
+             f"Vtune tune_source 0 {vtune}", "Rtune tune_source vtune 1k"]
+    for bit in range(5):
+        lines.append(f"Rb{bit} {'tie_high' if code >> bit & 1 else '0'} b{bit} 1k")
+    return lines
+
+
+def search_logic(target, image, start=400e-9, release=150e-9):
+    bits = " ".join("tie_high" if target >> bit & 1 else "0" for bit in reversed(range(10)))
+    lines = f"""
+* Tune held at mid-rail during the search
+Vtune tune_source 0 0.9
+Rtune tune_source vtune 1k
+
+* Reference clock, reset and start
+Vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n 14.625n 31.25n)
+Rclk clk_source clk_pad 50
+Xclk_buf clk_pad 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
+Vrst rst_source 0 pwl(0 0 {release:.4g} 0 {release + 1e-9:.4g} {{vdd}})
+Rrst rst_source rst_pad 50
+Xrst_buf rst_pad 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+Vstart start_source 0 pwl(0 0 {start:.4g} 0 {start + 1e-9:.4g} {{vdd}} {start + 100e-9:.4g} {{vdd}} {start + 101e-9:.4g} 0)
+Rstart start_source start_pad 50
+Xstart_buf start_pad 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
+Xdiv_inv div16 0 0 vdd vdd div_clk sky130_fd_sc_hd__inv_1
+
+* Bridges and logic, window 0 and target {target}
+* The delay is off the picosecond grid of the logic's outputs to avoid a
+* time step stall.
+abridge_clk [clk_ref rst_n start div_clk] [clk_ref_d rst_n_d start_d div_clk_d] bridge_in
+abridge_window [0 0 0] [window2 window1 window0] bridge_in
+abridge_target [{bits}]
++ [target9 target8 target7 target6 target5 target4 target3 target2 target1 target0] bridge_in
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p
+aband_cal [clk_ref_d rst_n_d start_d div_clk_d window2 window1 window0
++ target9 target8 target7 target6 target5 target4 target3 target2 target1 target0]
++ [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d] band_cal_model
+.model band_cal_model d_cosim simulation="ivlng" sim_args=["{image}"] delay=97.3p
+abridge_out [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d]
++ [band4_drive band3_drive band2_drive band1_drive band0_drive done busy cal_error] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p
+
+* Band code into the IP
+""".splitlines()
+    for bit in reversed(range(5)):
+        lines += [f"Rband{bit} band{bit}_drive band{bit} 100",
+                  f"Xband{bit}_buf band{bit} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2"]
+    return lines
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def simulate(env, name, body, control, wanted):
+    deck = "\n".join(body) + "\n\n" + control_block(control) + "\n.end\n"
+    log = run_ngspice(deck, env["SIGNOFF_DIR"], name)
+    values = figures(log)
+    missing = [key for key in wanted if key not in values or not math.isfinite(values[key])]
+    if missing:
+        raise SimulationError(f"{name}: no figure {missing[0]!r} in {name}.log")
+    return values
