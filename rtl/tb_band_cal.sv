@@ -39,6 +39,7 @@ module tb_band_cal;
 
     // Behavioural VCO
     real vco_scale = 1.0;
+    real count_fractions[3] = '{0.0, 0.5, 0.99};
     real vco_code_c = CODE_STEP_C;
     real vco_fixed = 0.0;
     bit  vco_run = 1'b0;
@@ -247,9 +248,15 @@ module tb_band_cal;
         check_nearest("window 7, 2.440 GHz", 2.440e9, 7);
 
         // Target fractions of a count
-        check_nearest("window 4, 600.00 counts", 600.00 * 16.0 / window_time(4), 4);
-        check_nearest("window 4, 600.50 counts", 600.50 * 16.0 / window_time(4), 4);
-        check_nearest("window 4, 600.99 counts", 600.99 * 16.0 / window_time(4), 4);
+        // The target stays at 600 counts while the VCO is scaled so that code
+        // 16 counts 600.00, 600.50 or 600.99 in the window.
+        foreach (count_fractions[index]) begin
+            vco_scale = 1.0;
+            vco_scale = (600.0 + count_fractions[index]) * 16.0 / window_time(4) / vco_freq(16);
+            check_nearest($sformatf("window 4, code 16 at %0.2f counts", 600.0 + count_fractions[index]),
+                          600.25 * 16.0 / window_time(4), 4);
+        end
+        vco_scale = 1.0;
 
         // VCO outside the wanted frequency
         vco_scale = 1.10;
