@@ -94,7 +94,9 @@ Vtune tune_source 0 0.9
 Rtune tune_source vtune 1k
 
 * Reference clock, reset and start
-Vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n 14.625n 31.25n)
+* Every clock corner sits on the 10 ps step grid. A falling edge that began
+* half a step off the grid stalled the time step after enable.
+Vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n 14.62n 31.25n)
 Rclk clk_source clk_pad 50
 Xclk_buf clk_pad 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
 Vrst rst_source 0 pwl(0 0 {release:.4g} 0 {release + 1e-9:.4g} {{vdd}})

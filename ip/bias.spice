@@ -17,42 +17,77 @@ Xcfilt vss filtered vss vss sky130_fd_pr__nfet_01v8 w=1000 l=5 nf=100 ad=145 as=
 * Enable
 Xen_inv_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xen_inv_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* The pass gate sits after the filter, so its thermal noise reaches the tail
-* gates unfiltered. Wide lvt devices keep it near 30 Ohm, also at ss_cold
-* where it passes 0.88 V from a 1.62 V gate.
-Xpass_n tail_bias en filtered vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-Xpass_p tail_bias en_n filtered vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 Xtail_off tail_bias en_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A second inverter, so that the filter bypass opens before the start switch
+* closes. Any overlap lets the discharged tail gates pull the filter node down.
+Xen_buf_n en_late en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen_buf_p en_late en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Filter bypass
-* The filter resistor is shorted while en is low and for about 150 ns after it
-* rises. The 3.3 pF of tail gates would otherwise pull the filtered node down
-* by 0.1 V on enable and hold the tail current low for over 10 us.
-* 275 kOhm and 1 pF, about 190 ns to the inverter threshold
-Xdly_r en en_slow vss sky130_fd_pr__res_high_po w=0.35 l=300
-Xdly_c en_slow vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* Filter bypass while disabled
+* Keeps the filter node on the reference while en is low, so that it has
+* settled by enable even shortly after power-up. lvt because the switch passes
+* 0.85 V from a 1.62 V gate at ss_cold.
+Xbypass iref en_n filtered vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* Start window
+* late rises about 1 us after en. 820 kOhm and a 2 pF pfet gate reach the
+* inverter threshold in 0.8 to 1.2 us over the corners.
+Xdly_r en en_slow vss sky130_fd_pr__res_high_po w=0.35 l=900
+Xdly_c vdd en_slow vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 Xdly_inv1_n late_n en_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdly_inv1_p late_n en_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdly_inv2_n late late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdly_inv2_p late late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* lvt because the switch passes 0.8 V from a 1.62 V gate at ss_cold, where a
-* standard nfet barely turns on and the pfet of a transmission gate is off
-Xbypass iref late_n filtered vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* Tail gates from the reference during the start window
+* The tail gates sit at vss while disabled. Switched straight onto the filter
+* node they would take 60 mV off it, which the filter resistor restores only
+* over tens of microseconds while the frequency drifts about 1 MHz per mV.
+* The reference charges them alone in about 50 ns instead, and the filter
+* node holds its settled voltage until late rises.
+Xstart_en start en_late iref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xstart_late tail_bias late_n start vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* Filter to tail gates after the start window
+* The pass gate sits after the filter, so its thermal noise reaches the tail
+* gates unfiltered. Wide lvt devices keep it near 30 Ohm, also at ss_cold
+* where it passes 0.88 V from a 1.62 V gate.
+Xpass_n tail_bias late filtered vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xpass_p tail_bias late_n filtered vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * Varactor gate bias source
-* A twentieth of the reference, mirrored up from vdd into the replica
-Xvg_sink vg_mirror iref vg_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xvg_rs vg_source vss vss sky130_fd_pr__res_high_po w=0.35 l=13.2
-Xvg_diode vg_mirror vg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-Xvg_source replica vg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* Three tenths of the reference, mirrored up from vdd into the replica. The
+* long pfet source stays saturated with about 80 mV, because vgb sits only
+* 0.16 V below a 1.62 V supply at ss_cold.
+Xvg_sink vg_mirror iref vg_source vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xvg_rs vg_source vss vss sky130_fd_pr__res_high_po w=1.05 l=6.6
+Xvg_diode vg_mirror vg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+Xvg_source replica vg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 
 * Varactor replica
 * The varactor's device in its own isolated p-well, diode-connected above
-* vmid. Its Vgs tracks the varactor's threshold over corners.
-Xreplica replica replica vmid vmid sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* vmid. At 20 nA per um its Vgs equals the gate-to-channel voltage of the
+* C(V) inflection, so the inflection follows the threshold over corners.
+* The width is for current, so that the replica alone recharges vgb within
+* a few hundred nanoseconds of enable.
+Xreplica replica replica vmid vmid sky130_fd_pr__nfet_01v8 w=1500 l=0.5 nf=300 ad=217.5 as=218.95 pd=1587 ps=1597.58
+
+* Replica return
+* Draws the replica's current back out of vmid, so the external reference
+* carries no DC load.
+Xvmid_sink vmid iref vmid_source vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xvmid_rs vmid_source vss vss sky130_fd_pr__res_high_po w=1.05 l=6.6
 
 * Replica filter
 * 100 kOhm and 10 pF, corner 160 kHz
 Xvg_r replica vgb vss sky130_fd_pr__res_high_po w=0.35 l=110
 Xvg_c vss vgb vss vss sky130_fd_pr__nfet_01v8 w=250 l=5 nf=25 ad=36.25 as=39.15 pd=265.8 ps=285.8
+
+* Replica filter bypass
+* The filter resistor is shorted while en is low and until late rises. The
+* tank common mode falls from vdd to about 0.65 vdd at enable, and the
+* coupling caps draw about 2 pC out of vgb, which the replica returns in a
+* few hundred nanoseconds and the 100 kOhm only over several microseconds.
+* pfet because vgb is within 0.2 V of the supply at ss_cold
+Xvg_bypass replica late vgb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
