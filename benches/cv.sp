@@ -20,8 +20,8 @@ Vprobe_n outn 0 dc {0.65*vdd} ac 0.5 180
 Xbias vdd 0 iref en vmid tail_bias vgb bias
 Xvaractor vdd 0 outp outn vtune vgb varactor
 
-* Tail gates and wire load
-Ctail tail_bias 0 3.3p
+* Tail gates (1425 um2 of gate, about 12 pF) and wire load
+Ctail tail_bias 0 12p
 Cvgb vgb 0 10f
 
 * Copy of the replica's current source, for its current and Vdsat

@@ -31,11 +31,11 @@ The architecture was reviewed by reading and hand calculation before design bega
      - A varactor on a grounded body has its threshold lifted by body effect, so vgb exceeds the supply at ss_cold and the inflection falls below mid-tune.
      - blocks stress and the AM-to-PM technique
      - The varactors sit in an isolated p-well with the body on vtune, and vgb comes from a replica of the same structure.
-     - ``stress`` bench; C(V) sweep of the varactor at every corner (not yet in CI, listed as pending)
+     - ``stress`` bench; ``cv`` bench at every corner, row ``cv_inflection``
    * - DR5
      - Enabling the tail by connecting its gates to a large filter capacitor drops the tail current by 35 to 45% for several microseconds.
      - blocks startup
-     - The filter resistor is bypassed while en is low and for about 200 ns after it rises.
+     - The filter resistor is bypassed while en is low, and for about 1 us after en rises the tail gates are fed straight from the reference while the filtered node holds its settled voltage (see DR12).
      - ``startup`` bench at ss_hot and ss_cold, which also prints the tail_bias error at 200 ns
    * - DR6
      - "Highest code" was read as code 31, so the stress and amplitude benches would miss their worst cases.
@@ -92,3 +92,49 @@ The architecture was reviewed by reading and hand calculation before design bega
      - false fail or pass of phase_noise
      - Those nodes use the static frequency sensitivity times the node's noise density at 1 MHz.
      - ``pnoise`` bench
+
+Review of the first landing
+---------------------------
+
+The landed circuit was reviewed again from its netlists, its benches and waveforms of runs at tt and at corners its configuration did not name. Each case below was mended as the fix says, and the run in the last column shows it. Figures from ``signoff sim`` runs made while designing name the bench, the corner and whether the core was the schematic or the drawn and extracted one. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - DR12
+     - After enable, vgb recovered over about 1.6 us (115 kOhm with 14 pF), because the tank common mode falls from vdd to about 0.65 vdd and the coupling capacitors carry the step into vgb. The frequency at tt drifted from 2.549 GHz at 40 ns to 2.457 GHz at 680 ns.
+     - For about 1 us after enable the vgb filter resistor is shorted and the tail gates are fed straight from the reference. Every bench but the start-up and the search runs starts from the enabled operating point.
+     - Row ``settle_error`` (first bench, every corner): the first count window after a power-up against the settled code. The ``settle`` bench, outside CI, read at most 0.88 MHz from 480 ns on at the five corners (schematic core).
+   * - DR13
+     - Setting b4 kicked tail_bias by 13.0 mV at ss_cold, and the 25 us filter held the error through the next count windows.
+     - Each tail segment has a dump switch to vdd, driven by the bit's bank bias line, so an off segment keeps its drain near the tail node.
+     - Row ``b4_bias_step`` (b4step bench, every corner), read 125 ns and 4 us after the step, with ``window_error_mhz``. At tt: 0.89 and 0.63 mV, window error -0.35 MHz (schematic core).
+   * - DR14
+     - The static path nudged each varactor gate with 0.5 uA, which also moved vgb, so the gate sensitivities read about 1.85 times high and vgb's noise was counted about three times. The off bank units' bias resistors and the buffer's input network were left out.
+     - Each slow resistor gets a series probe in the flattened netlist, and its own 4kTR reaches the phase through its own df/dV and the probe's transfer at 1 MHz. The bank bias resistors and the buffer input network are sources now.
+     - ``tests/test_phase_noise.py::test_static_path_known_answer``; the pnoise bench's ``# left out:`` line. At tt the gate sensitivity reads -26.2 MHz/V against -45 MHz/V before (extracted core).
+   * - DR15
+     - ``.ci/run`` took about 51 minutes on 8 cores before any extraction.
+     - Benches start settled, the bands bench runs two tune passes, the core faults run on the short core bench, benches save only what they read, pnoise runs one simulation at a time, and the extracted core's fingers are merged.
+     - ``.ci/run`` prints its wall and CPU time at its end, and the README's cost table.
+   * - DR16
+     - With slow devices and low MIM the bottom of the band sat at 2.382 GHz, above 2.36 GHz.
+     - A fifth corner, ss_cold_lowcap, and a 5.2 um bank unit.
+     - Rows ``band_low``, ``first_decision_*`` and the buffer rows at ss_cold_lowcap. The bands bench there gave 2.299 GHz (extracted core).
+   * - DR17
+     - At ss_cold vgb sat at 1.541 V on 1.62 V and the replica's source ran in triode.
+     - The replica runs at about 27 uA from a long pfet with a Vdsat near 75 mV, and the inflection is held within 27 mV of 0.9 V.
+     - Rows ``replica_current``, ``replica_source_headroom`` and ``replica_supply_headroom`` (cv bench, every corner). vdd minus vgb is 0.164 V at ss_cold, short of 0.2 V, and stands in the pending list.
+   * - DR18
+     - Files said what no run showed (the kit's inductor models, a branch Q of 40, three target fractions that were one stimulus, stale figures).
+     - The inductor model says why it is lumped, the switch comment gives its hand estimate, the target-fraction cases scale the VCO to 600.00, 600.50 and 600.99 counts, and sizes' histories moved to the failure notes.
+     - Reading this table, the pending list and the README against the runs named in them.
+   * - DR19
+     - Under a folder with capitals ngspice lower-cased the d_cosim image path, and the search ran with no logic.
+     - The whole-IP benches copy the image into their run folder and name it by a relative path. The runner stops before ngspice when an image would not be found.
+     - ``tests/test_cosim.py``: a smoke search from a folder with capitals, and clear failures for a path with capitals and a missing image.

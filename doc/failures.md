@@ -49,3 +49,31 @@ The bands at ff_cold sat 6% above tt, because the low MIM corner acts on the ban
 ## Logic outputs stalled the time step
 
 ngspice stopped with "timestep too small" whenever an Icarus output changed. The logic's outputs land on whole picoseconds and, with a whole-picosecond d_cosim delay, fall a rounding error after a 5 ps time point. The d_cosim delay is set off the picosecond grid (97.3 ps).
+
+## Band bottom missed with slow devices and low MIM
+
+The bands bench at ss, -40 C, 1.62 V with low res and cap gave 2.382 GHz on code 31 at vtune 0.3 V, above the 2.36 GHz limit. Slow devices hold the least pair capacitance and the low MIM corner shrinks the bank, the fixed capacitors and the coupling capacitors together, so this crossing holds the least tank capacitance of all. The bank unit was enlarged from 4.9 to 5.2 um, and the bottom of the band there is now 2.299 GHz on the drawn core.
+
+## Tail bias kicked by the b4 segment
+
+Setting b4 moved tail_bias by 13.0 mV at ss_cold. An off segment's drain sat at vss, because its current had nowhere to go, and it jumped to the tail node when its switch closed, so the segment's channel and gate-drain charge came out of the filtered tail_bias node. Each segment now has a dump switch to vdd whose gate sits on the bit's bank bias line (vmid while the bit is clear, vss while it is set), so an off segment keeps conducting and its drain rests near the tail node's voltage. The step is now 0.35 mV 125 ns after the code change at ss_cold and under 1 mV at tt.
+
+## Extracted tank wiring moved the band down
+
+The first extraction of the drawn core put about 400 fF of wiring on each tank side, 124 fF of it from outp to outn, and code 31 at tt fell from 2.263 to 2.158 GHz. The pair's straps account for about 145 fF of it. The fixed tank MIMs were reduced from 14.5 to 12.4 um, which gives back about 0.23 pF across the tank, so the drawn band sits where the schematic band sat before.
+
+## Extracted core doubled the cost of every bench
+
+Magic extracts each finger as a device, so the core came out with 192 MOS against 76 in the schematic, and the whole-IP startup bench at tt took 217 s against 101 s. The extracted netlist is now passed through scripts/merge_fingers.py, which joins the parallel fingers of each device into one with its nf, and the same bench takes 120 s. signoff holds the merged netlist to the schematic and to Magic's capacitance.
+
+## Magic rejected the tail source resistor
+
+Magic reads a res_high_po length as its drawn body plus 0.16 um, so the 0.5 um tail source resistor was drawn with a 0.34 um body, under the 0.35 um poly rule. The resistor is now 0.52 um long, which changes its resistance by under 2%.
+
+## Co-simulation hung without its image
+
+When d_cosim could not open the band search's image, ngspice only warned and ran on without the logic, and in some runs its threads then waited forever. The first bench failed on an unrelated measure or never returned. The runner now checks, before it starts ngspice, that every d_cosim image exists under the lower-cased path that ngspice will read, and stops with that path. The whole-IP benches copy the image into their run folder and name it by a relative path, so a clone under a folder with capitals works.
+
+## Short code slots in the bands bench
+
+A bands pass with 12 ns per code, 6 ns of it settling, read up to 4 MHz off the 20 ns pass at the codes where several bits change (code 16 at tt). The bank plates reach their bias through 100 kOhm, and the amplitude moves with each tail segment. The bench keeps 20 ns per code.
