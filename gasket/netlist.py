@@ -25,23 +25,34 @@ class Element:
     model: str
     rest: list
 
-    def line(self, name=None, nodes=None):
+    def line(self, name=None, nodes=None, rest=None):
         words = [name or self.name, *(nodes or self.nodes), *([self.model] if self.model else []),
-                 *self.rest]
+                 *(self.rest if rest is None else rest)]
         return " ".join(words)
+
+
+def probe_value(value):
+    return ["dc", f"{value:.9e}", "ac", "0"]
 
 
 @dataclass
 class Flat:
     elements: dict = field(default_factory=dict)
     nodes: set = field(default_factory=set)
+    probes: set = field(default_factory=set)
 
     @property
     def lines(self):
         return [element.line() for element in self.elements.values()]
 
-    def text(self):
-        return "\n".join(self.lines) + "\n"
+    def text(self, values=None):
+        values = {name.lower(): value for name, value in (values or {}).items()}
+        unknown = [name for name in values if name not in self.probes]
+        if unknown:
+            raise NetlistError(f"no probe {unknown[0]!r} in the flattened netlist")
+        lines = [element.line(rest=probe_value(values[key])) if key in values else element.line()
+                 for key, element in self.elements.items()]
+        return "\n".join(lines) + "\n"
 
     def element(self, name):
         if name.lower() not in self.elements:
@@ -53,6 +64,31 @@ class Flat:
         if missing:
             raise NetlistError(f"no node {missing[0]!r} in the flattened netlist")
         return nodes
+
+    def add_probe(self, name, nodes):
+        name = name.lower()
+        if name[0] not in "vi" or name in self.elements:
+            raise NetlistError(f"probe {name!r} must be a new source name")
+        self.elements[name] = Element(name, list(nodes), None, probe_value(0.0))
+        self.probes.add(name)
+        return name
+
+    # Add a 0 V source between an element's terminal and its node. A DC value on
+    # the source then moves the element exactly as its own noise voltage would.
+    def series_probe(self, name, element, terminal):
+        target = self.element(element)
+        node = target.nodes[terminal]
+        inner = f"{node}.{name.lower()}"
+        if inner in self.nodes:
+            raise NetlistError(f"node {inner!r} already exists")
+        target.nodes[terminal] = inner
+        self.nodes.add(inner)
+        return self.add_probe(name, [inner, node])
+
+    # Add a 0 A source across two terminals, the way a noise current flows
+    def parallel_probe(self, name, element, plus, minus):
+        target = self.element(element)
+        return self.add_probe(name, [target.nodes[plus], target.nodes[minus]])
 
 
 def logical_lines(text):

@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -26,6 +27,7 @@ class StaticSource:
     name: str
     sensitivity: float
     s_v: float
+    stepped: bool = True
 
 
 @dataclass
@@ -111,8 +113,7 @@ def noise_commands(output, frequencies, tag, point):
     return lines
 
 
-def terminal_noise(header, instance, terminals, sense, biases, frequencies, workdir,
-                   name="terminal_noise", ngspice="ngspice"):
+def terminal_deck(header, instance, terminals, sense, biases, frequencies, name, drive=None):
     terminals = list(terminals)
     if sense not in terminals:
         raise ValueError(f"sense terminal {sense!r} is not one of {terminals}")
@@ -131,7 +132,8 @@ def terminal_noise(header, instance, terminals, sense, biases, frequencies, work
                       f"vgasket_sense gasket_drive {terminal} dc 0",
                       "hgasket gasket_out 0 vgasket_sense 1"]
         else:
-            lines.append(f"vgasket_{terminal} {terminal} 0 dc 0")
+            stimulus = " ac 1" if terminal == drive else ""
+            lines.append(f"vgasket_{terminal} {terminal} 0 dc 0{stimulus}")
     lines.append(instance)
 
     # sweep the bias points inside one run
@@ -140,9 +142,23 @@ def terminal_noise(header, instance, terminals, sense, biases, frequencies, work
         commands += [f"alter vgasket_{terminal} dc = {value:.9e}"
                      for terminal, value in zip(terminals, row)]
         commands += noise_commands("gasket_out", frequencies, "gasket_noise", point)
+        if drive is not None:
+            for index, frequency in enumerate(frequencies):
+                commands += [
+                    f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+                    "let gasket_value = mag(v(gasket_out))",
+                    f'echo "gasket_admittance {point} {index} $&gasket_value"',
+                    "destroy all",
+                ]
     deck = "\n".join(lines) + "\n" + control_block(commands) + ".end\n"
+    return deck, (len(biases), len(frequencies))
+
+
+def terminal_noise(header, instance, terminals, sense, biases, frequencies, workdir,
+                   name="terminal_noise", ngspice="ngspice"):
+    deck, shape = terminal_deck(header, instance, terminals, sense, biases, frequencies, name)
     log = run_ngspice(deck, workdir, name, ngspice)
-    return parse_values(log, "gasket_noise", (len(biases), len(frequencies))) ** 2
+    return parse_values(log, "gasket_noise", shape) ** 2
 
 
 def mos_noise(header, instance, biases, frequencies, workdir, name="mos_noise", ngspice="ngspice"):
@@ -156,6 +172,20 @@ def resistor_noise(header, instance, biases, frequencies, workdir, name="resisto
                           name, ngspice)
 
 
+# Divide the short-circuit current noise by the admittance squared to get the
+# open-circuit voltage noise, which is what a series source on the resistor models.
+def resistor_voltage_noise(header, instance, biases, frequencies, workdir,
+                           name="resistor_voltage_noise", ngspice="ngspice"):
+    deck, shape = terminal_deck(header, instance, ("a", "b"), "b", biases, frequencies, name,
+                                drive="a")
+    log = run_ngspice(deck, workdir, name, ngspice)
+    current = parse_values(log, "gasket_noise", shape) ** 2
+    admittance = parse_values(log, "gasket_admittance", shape)
+    if np.any(admittance <= 0):
+        raise SimulationError(f"{name}: the resistor conducts no small-signal current")
+    return current / admittance ** 2
+
+
 def node_noise(header, netlist, node, frequencies, workdir, name="node_noise", ngspice="ngspice"):
     frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
     commands = noise_commands(node, frequencies, "gasket_noise", 0)
@@ -163,3 +193,164 @@ def node_noise(header, netlist, node, frequencies, workdir, name="node_noise", n
             + control_block(commands) + ".end\n")
     log = run_ngspice(deck, workdir, name, ngspice)
     return parse_values(log, "gasket_noise", (1, len(frequencies)))[0] ** 2
+
+
+def transfer_functions(header, netlist, probes, nodes, frequencies, workdir, name="transfer",
+                       ngspice="ngspice"):
+    probes, nodes = list(probes), list(nodes)
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+
+    # Write the values to a file, because ngspice's operating point notes on
+    # stderr can land in the middle of an echoed line.
+    table = Path(workdir) / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    vectors = " ".join(f"v({node})" for node in nodes)
+
+    # drive one probe at a time with a unit AC value and read every node
+    commands = ["set wr_singlescale", "set appendwrite"]
+    for probe in probes:
+        commands.append(f"alter {probe} acmag = 1")
+        for frequency in frequencies:
+            commands += [f"ac lin 1 {frequency:.6e} {frequency:.6e}", f"wrdata {table.name} {vectors}",
+                         "destroy all"]
+        commands.append(f"alter {probe} acmag = 0")
+    deck = (f"* gasket {name}\n{header}\n{netlist}\n{SOLVER}\n"
+            + control_block(commands) + ".end\n")
+    run_ngspice(deck, workdir, name, ngspice)
+
+    # collect the complex values, probe by node by frequency
+    try:
+        rows = np.atleast_2d(np.loadtxt(table))
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{name}: cannot read {table} ({error})") from error
+    expected = (len(probes) * len(frequencies), 1 + 2 * len(nodes))
+    if rows.shape != expected or not np.all(np.isfinite(rows)):
+        raise SimulationError(f"{name}: {table} holds {rows.shape} values, expected {expected}")
+    if not np.allclose(rows[:, 0], np.tile(frequencies, len(probes)), rtol=1e-6):
+        raise SimulationError(f"{name}: {table} is not in the order the probes were driven")
+    values = (rows[:, 1::2] + 1j * rows[:, 2::2]).reshape(len(probes), len(frequencies), len(nodes))
+    return {probe: values[index].T for index, probe in enumerate(probes)}
+
+
+# Fit the frequency gain of each control node to the measured shifts. The transfers
+# are taken at a frequency far below every bias filter's corner.
+def fit_gains(shifts, transfers):
+    names = list(shifts)
+    if not names:
+        raise ValueError("no measured shifts to fit")
+    rows = np.array([np.real(transfers[name]) for name in names])
+    values = np.array([shifts[name] for name in names])
+
+    # weigh every shift by its relative error, whatever its unit
+    scale = np.linalg.norm(rows, axis=1)
+    if np.any(scale == 0):
+        raise ValueError("a measured source moves no control node")
+    gains, _, rank, _ = np.linalg.lstsq(rows / scale[:, None], values / scale, rcond=None)
+    if rank < rows.shape[1]:
+        raise ValueError(f"the {len(names)} measured shifts do not reach every control node")
+    return gains
+
+
+@dataclass
+class SlowSource:
+    name: str
+    element: str
+    kind: str
+    probe: str
+    terminals: list
+
+
+def attach_probe(flat, name, element, kind, probe):
+    terminals = list(flat.element(element).nodes)
+    if kind == "resistor":
+        terminal = 1 if terminals[1] != "0" else 0
+        flat.series_probe(f"v{probe}", element, terminal)
+        return SlowSource(name, element, kind, f"v{probe}", terminals)
+    if kind == "mos":
+        flat.parallel_probe(f"i{probe}", element, 0, 2)
+        return SlowSource(name, element, kind, f"i{probe}", terminals)
+    raise ValueError(f"{name}: no probe for a source of kind {kind!r}")
+
+
+def static_path(sources, base, frequency_of, transfers, densities, offset, fast=0.0, margin=None,
+                node_shift=3e-3, largest_step=30e-3, reach=1e-13):
+    """Slow sources through measured frequency shifts and the bias network's roll-off.
+
+    transfers holds each probe's response at the control nodes, at a low frequency
+    and at the offset. The resistor that moves a control node most purely is
+    stepped in a transient for each node, and so is every other source whose
+    linear estimate lies less than margin dB below the total (every source when
+    margin is None). The total is fast, the spectrum of the other sources, plus
+    the linear estimates of all static ones.
+    """
+    low = {source.probe: transfers[source.probe][:, 0] for source in sources}
+    high = {source.probe: transfers[source.probe][:, 1] for source in sources}
+
+    # drop sources with no path to a control node
+    reaching = []
+    for source in sources:
+        spread = np.sqrt(densities[source.name]) * max(np.max(np.abs(low[source.probe])),
+                                                       np.max(np.abs(high[source.probe])))
+        if spread < reach:
+            print(f"gasket: {source.name} reaches no control node ({spread:.1e} V/rtHz)", flush=True)
+        else:
+            reaching.append(source)
+
+    # step a source by a few mV at its most sensitive control node
+    shifts = {}
+
+    def measure(source):
+        step = node_shift / np.max(np.abs(low[source.probe]))
+        if source.kind == "resistor":
+            step = min(step, largest_step)
+        frequency = frequency_of(source, step)
+        shifts[source.probe] = (frequency - base) / step
+        unit = "V" if source.kind == "resistor" else "A"
+        print(f"gasket: {source.name} stepped {step:.3e} {unit}: {(frequency - base) / 1e3:+.2f} kHz,"
+              f" df/d{unit} {shifts[source.probe]:.4e} Hz/{unit}", flush=True)
+
+    # anchor each control node on the resistor that moves it most purely
+    def purity(node):
+        return lambda source: abs(low[source.probe][node]) / np.sum(np.abs(low[source.probe]))
+
+    resistors = [source for source in reaching if source.kind == "resistor"]
+    for node in range(len(next(iter(low.values())))):
+        movers = [source for source in resistors if abs(low[source.probe][node]) > 0.5]
+        if not movers:
+            raise ValueError(f"no resistor moves control node {node} by half its own step")
+        anchor = max(movers, key=purity(node))
+        if anchor.probe not in shifts:
+            measure(anchor)
+    gains = fit_gains(shifts, low)
+
+    # step the others whose linear estimate lies within the margin of the total
+    modelled = {source.probe: static_spectrum(StaticSource(
+        source.name, abs(np.dot(gains, high[source.probe])), densities[source.name]), offset)
+        for source in reaching}
+    floor = None if margin is None else (fast + sum(modelled.values())) * 10 ** (-margin / 10)
+    for source in reaching:
+        if source.probe not in shifts and (floor is None or modelled[source.probe] >= floor):
+            measure(source)
+    gains = fit_gains(shifts, low)
+    print("gasket: control node gains " + ", ".join(f"{gain / 1e6:.3f}" for gain in gains)
+          + " MHz/V", flush=True)
+
+    # keep each measured shift and roll it off as the bias network does
+    static = []
+    for source in reaching:
+        model_low = np.dot(gains, low[source.probe])
+        model_high = np.dot(gains, high[source.probe])
+        if source.probe not in shifts:
+            print(f"gasket: {source.name} from the linear model, {abs(model_high):.4e} Hz per unit"
+                  f" at {offset:.3g} Hz", flush=True)
+            static.append(StaticSource(source.name, abs(model_high), densities[source.name],
+                                       stepped=False))
+            continue
+        if abs(model_low) < 1e-3 * np.sum(np.abs(gains * low[source.probe])):
+            raise ValueError(f"{source.name}: its paths cancel at DC, so its roll-off is undefined")
+        rolloff = abs(model_high / model_low)
+        shift = shifts[source.probe]
+        print(f"gasket: {source.name} df {shift:.4e} measured, {np.real(model_low):.4e} modelled,"
+              f" roll-off {rolloff:.4e} at {offset:.3g} Hz", flush=True)
+        static.append(StaticSource(source.name, abs(shift) * rolloff, densities[source.name]))
+    return static

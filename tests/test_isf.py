@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from gasket.frequency import WaveformError
-from gasket.isf import extract_isf
+from gasket.frequency import WaveformError, rising_crossings
+from gasket.isf import differential, extract_isf, mirror, plan, share
 from gasket.spice import SimulationError
 
 
@@ -17,7 +17,7 @@ def ideal(tmp_path_factory, ngspice, case):
     charge = 1e-3 * values["ctank"] * values["vstart"]
     result = extract_isf("", netlist, {"tank": ("outp", "outn")}, frequency, settle=1e-9,
                          workdir=tmp_path_factory.mktemp("ideal"), charge=charge,
-                         output=("outp", "outn"), tran_options="uic", per_run=8,
+                         output=("outp", "outn"), tran_options="uic", runs=2,
                          ngspice=ngspice, jobs=2)
     return result, values
 
@@ -58,6 +58,86 @@ def test_ideal_tank_frequency_and_bias(ideal):
     swing = result.bias("outp") - result.bias("outn")
     assert np.allclose(swing, result.amplitude * np.sin(result.phases), atol=0.02 * result.amplitude)
     assert np.all(result.bias("0") == 0)
+
+
+def test_empty_impulse_moves_no_phase(tmp_path, ngspice, case):
+    netlist, values = case("ideal_tank.cir")
+    frequency = 1 / (2 * np.pi * np.sqrt(values["ltank"] * values["ctank"]))
+
+    # with a charge of 1e-24 C any phase left over is the simulator's own
+    result = extract_isf("", netlist, {"tank": ("outp", "outn")}, frequency, settle=1e-9,
+                         workdir=tmp_path, charge=1e-24, output=("outp", "outn"),
+                         tran_options="uic", phases=8, ngspice=ngspice)
+    leftover = np.max(np.abs(result.h["tank"])) * 1e-24
+    print(f"largest leftover phase {leftover:.2e} rad")
+    assert leftover < 1e-6
+
+
+def test_half_period_matches_whole(ideal, tmp_path, ngspice, case):
+    whole, values = ideal
+    netlist, _ = case("ideal_tank.cir")
+
+    # the tank's ISF changes sign after half a period; take the schedule from the whole run
+    crossings = rising_crossings(whole.reference.time, differential(whole.reference, ("outp", "outn")))
+    charge = 1e-3 * values["ctank"] * values["vstart"]
+    result = extract_isf("", netlist, {"tank": ("outp", "outn")}, whole.frequency, settle=1e-9,
+                         workdir=tmp_path, charge=charge, output=("outp", "outn"),
+                         tran_options="uic", half={"tank": -1}, schedule=crossings,
+                         ngspice=ngspice)
+    error = np.max(np.abs(result.h["tank"] - whole.h["tank"])) / np.max(np.abs(whole.h["tank"]))
+    print(f"half against whole period: largest difference {error:.4f} of the peak,"
+          f" {result.runs} runs")
+    assert result.runs == 2
+    assert error < 0.03
+
+
+def test_mirror_port_is_shifted_half_period(tmp_path, ngspice, case):
+    netlist, values = case("ideal_tank.cir")
+    frequency = 1 / (2 * np.pi * np.sqrt(values["ltank"] * values["ctank"]))
+
+    # both sides in one run, so the gap between ports is exercised too
+    charge = 1e-3 * values["ctank"] * values["vstart"]
+    result = extract_isf("", netlist, {"plus": ("outp", "0"), "minus": ("outn", "0")}, frequency,
+                         settle=1e-9, workdir=tmp_path, charge=charge, output=("outp", "outn"),
+                         tran_options="uic", phases=16, ngspice=ngspice)
+    image = mirror(result.h["plus"])
+    error = np.max(np.abs(image - result.h["minus"])) / np.max(np.abs(result.h["minus"]))
+    print(f"mirror of the plus side against the minus side: largest difference {error:.4f}"
+          f" of the peak")
+    assert result.runs == 3
+    assert error < 0.03
+
+
+def test_mirror_needs_even_phases():
+    assert np.allclose(mirror([1.0, 2.0, 3.0, 4.0], -1), [-3.0, -4.0, -1.0, -2.0])
+    with pytest.raises(ValueError):
+        mirror([1.0, 2.0, 3.0])
+
+
+def test_plan_gives_each_port_a_gap():
+    impulses, end = plan([("a", range(2)), ("b", range(2))], 3, recovery_cycles=2,
+                         measure_cycles=1, gap_cycles=6)
+    print([(impulse.port, impulse.phase, impulse.cycle, list(impulse.window)) for impulse in impulses])
+    assert [impulse.cycle for impulse in impulses] == [3, 7, 17, 21]
+    assert [list(impulse.window) for impulse in impulses] == [[6], [16], [20], [30]]
+    assert end == 31
+
+
+def test_share_balances_runs_in_order():
+    groups = share({"small": 4, "a": 8, "b": 8, "c": 4}, 2)
+    print(groups)
+    assert groups == [["small", "a"], ["b", "c"]]
+    assert share({"a": 8}, 3) == [["a"]]
+
+
+def test_bad_half_raises(tmp_path, ngspice, case):
+    netlist, _ = case("ideal_tank.cir")
+    with pytest.raises(ValueError):
+        extract_isf("", netlist, {"tank": ("outp", "outn")}, 2.4e9, settle=1e-9, workdir=tmp_path,
+                    charge=1e-15, half={"tank": 2}, ngspice=ngspice)
+    with pytest.raises(ValueError):
+        extract_isf("", netlist, {"tank": ("outp", "outn")}, 2.4e9, settle=1e-9, workdir=tmp_path,
+                    charge=1e-15, phases=7, half={"tank": 1}, ngspice=ngspice)
 
 
 def test_dead_oscillator_raises(tmp_path, ngspice):

@@ -70,3 +70,28 @@ def test_bad_netlists_raise(small):
         parse_subcircuits(".subckt open a b\nR1 a b 1k\n")
     with pytest.raises(NetlistError, match="not supported"):
         flatten(parse_subcircuits(".subckt gain a b\nE1 b 0 a 0 2\n.ends\n"), "gain", ["a", "b"], "x")
+
+
+def test_probes_step_their_own_element(small, tmp_path, ngspice):
+    text = re.sub(r"^Xpdk.*$", "", small, flags=re.MULTILINE)
+    flat = flatten(parse_subcircuits(text), "pair", ["in", "out", "0"], "xdut")
+    series = flat.series_probe("vstep", "r.xdut.x2.r2", 1)
+    parallel = flat.parallel_probe("istep", "r.xdut.rload", 0, 1)
+    assert flat.element("r.xdut.x2.r2").nodes == ["xdut.x2.mid", "out.vstep"]
+    assert "vstep out.vstep out dc 1.000000000e-01 ac 0" in flat.text({series: 0.1}).splitlines()
+    with pytest.raises(NetlistError, match="no probe"):
+        flat.text({"vmissing": 0.1})
+
+    # A 0.3 V series step in the last of four 1k resistors above the 2k load
+    # lowers out by 0.3 V * 2k / 6k. 1 mA drawn across the load lowers it by
+    # 1 mA * (4k || 2k).
+    control = control_block(["op", 'echo "out $&v(out)"'])
+    values = {}
+    for label, steps in (("zero", {}), ("series", {series: 0.3}), ("parallel", {parallel: 1e-3})):
+        log = run_ngspice(f"* {label}\nVin in 0 1\n{flat.text(steps)}\n{control}.end\n", tmp_path,
+                          label, ngspice)
+        values[label] = float(re.search(r"^out (\S+)", log, re.MULTILINE)[1])
+    print(values)
+    assert values["zero"] == pytest.approx(1 / 3, rel=1e-6)
+    assert values["series"] - values["zero"] == pytest.approx(-0.1, rel=1e-6)
+    assert values["parallel"] - values["zero"] == pytest.approx(-4 / 3, rel=1e-6)

@@ -3,9 +3,12 @@
 import numpy as np
 import pytest
 
-from gasket.isf import extract_isf
-from gasket.phase_noise import (Estimate, NoiseSource, StaticSource, estimate, mos_noise,
-                                node_noise, parse_values, report, resistor_noise, worst)
+from gasket.isf import extract_isf, simulate_oscillation
+from gasket.netlist import flatten, parse_subcircuits
+from gasket.phase_noise import (Estimate, NoiseSource, SlowSource, StaticSource, attach_probe,
+                                estimate, mos_noise, node_noise, parse_values, report,
+                                resistor_noise, resistor_voltage_noise, static_path,
+                                transfer_functions, worst)
 from gasket.spice import SimulationError
 
 BOLTZMANN = 1.380649e-23
@@ -21,7 +24,7 @@ def lossy(tmp_path_factory, ngspice, case):
     ports = {"resistor": ("loss", "0"), "tank": ("t", "0")}
     result = extract_isf("", netlist, ports, frequency, settle=3e-9,
                          workdir=tmp_path_factory.mktemp("lossy"), charge=charge,
-                         output=("t", "0"), tran_options="uic", per_run=8,
+                         output=("t", "0"), tran_options="uic", runs=2,
                          ngspice=ngspice, jobs=2)
     return result, values
 
@@ -83,6 +86,85 @@ def test_flicker_uses_mean_isf():
 def test_static_sensitivity_path():
     found = estimate([], OFFSET, static=[StaticSource("tail_bias", 1e8, 1e-16)])
     assert found.dbc == pytest.approx(10 * np.log10(1e16 * 1e-16 / (2 * OFFSET ** 2)), abs=1e-9)
+
+
+def test_static_path_known_answer(tmp_path, ngspice, case):
+    # The tank capacitance is ctank (1 + tune v(ctl)), so at v(ctl) = 0
+    #   df/dv = -f0 tune / 2 = -2.3994 GHz * 0.1 / 2 = -120.0 MHz/V.
+    # The oscillation runs 0.6 % below f0 and the series loss steepens the slope
+    # by about 1 %, both well inside the tolerance.
+    # Each resistor's noise is a series voltage 4kTR = 1.6576e-15 V^2/Hz (100 kOhm,
+    # 300.15 K). The far section is R1 = 100 kOhm with C1 = 10 pF, the near one
+    # R2 = 100 kOhm with C2 = 1 pF on ctl.
+    # With a = R1 C1 + R1 C2 + R2 C2 = 1.2 us and b = R1 R2 C1 C2 = 1e-13 s^2,
+    # the ladder's denominator at 1 MHz is D = 1 - w^2 b + j w a = -2.948 + 7.540j,
+    # |D|^2 = 65.54. At ctl:
+    #   far resistor  H = 1 / D,                |H|^2 = 0.015258
+    #   near resistor H = (1 + j w R1 C1) / D,  |H|^2 = 40.478 / 65.54 = 0.61763
+    # L = (df/dv)^2 4kTR |H|^2 / (2 fm^2) gives
+    #   far  1.4392e16 * 1.6576e-15 * 0.015258 / 2e12 = 1.820e-13, -127.40 dBc/Hz
+    #   near 1.4392e16 * 1.6576e-15 * 0.61763  / 2e12 = 7.368e-12, -111.33 dBc/Hz
+    text, _ = case("tuned_tank.cir")
+    flat = flatten(parse_subcircuits(text), "control", ["set", "ctl"], "xcontrol")
+    sources = [attach_probe(flat, "far", "r.xcontrol.rfar", "resistor", "probe_far"),
+               attach_probe(flat, "near", "r.xcontrol.rnear", "resistor", "probe_near")]
+
+    # measure the frequency with one probe stepped at a time
+    def frequency_of(source, step):
+        steps = {} if source is None else {source.probe: step}
+        name = "base" if source is None else source.name
+        oscillation, _ = simulate_oscillation("", text + flat.text(steps), 15e-9, 25e-9 + 1.3e-12,
+                                              tmp_path, 4e-12, output=("t", "0"), name=name,
+                                              ngspice=ngspice)
+        return oscillation.frequency
+
+    base = frequency_of(None, 0.0)
+    transfers = transfer_functions("", text + flat.text(), [source.probe for source in sources],
+                                   ["ctl"], [1.0, OFFSET], tmp_path, ngspice=ngspice)
+    parameters = "\n".join(line for line in text.splitlines() if line.startswith(".param"))
+    densities = {}
+    for source in sources:
+        instance = flat.element(source.element).line("Rdevice", ["a", "b"])
+        densities[source.name] = resistor_voltage_noise(parameters, instance, {"a": 0.0, "b": 0.0},
+                                                        [OFFSET], tmp_path,
+                                                        name=f"density_{source.name}",
+                                                        ngspice=ngspice)[0, 0]
+    static = static_path(sources, base, frequency_of, transfers, densities, OFFSET)
+    found = estimate([], OFFSET, static)
+    report(found)
+    expected = {"far": -127.40, "near": -111.33}
+    for name, value in expected.items():
+        assert 10 * np.log10(found.contributions[name] / 2) == pytest.approx(value, abs=0.5)
+    assert found.dbc == pytest.approx(10 * np.log10(10 ** -12.740 + 10 ** -11.133), abs=0.5)
+
+
+def test_static_path_models_sources_below_margin():
+    # one control node, moved fully by the anchor and a thousandth as much by the weak source
+    sources = [SlowSource("anchor", "r.a", "resistor", "vanchor", ["a", "0"]),
+               SlowSource("weak", "r.b", "resistor", "vweak", ["b", "0"])]
+    transfers = {"vanchor": np.array([[1.0, 0.5]]), "vweak": np.array([[1e-3, 5e-4]])}
+    densities = {"anchor": 1e-15, "weak": 1e-15}
+    stepped = []
+
+    def frequency_of(source, step):
+        stepped.append(source.name)
+        return 2.4e9 + 1e8 * step * transfers[source.probe][0, 0]
+
+    for margin, expected in ((20, ["anchor"]), (None, ["anchor", "weak"])):
+        stepped.clear()
+        static = static_path(sources, 2.4e9, frequency_of, transfers, densities, OFFSET,
+                             margin=margin)
+        print(f"margin {margin}: stepped {stepped}")
+        assert stepped == expected
+        assert [source.stepped for source in static] == [True, margin is None]
+        assert static[1].sensitivity == pytest.approx(1e8 * 5e-4, rel=1e-6)
+
+
+def test_resistor_voltage_noise_is_4ktr(tmp_path, ngspice):
+    density = resistor_voltage_noise("", "R1 a b 10k", {"a": 0.4, "b": 0.4}, [OFFSET, 1e9],
+                                     tmp_path, ngspice=ngspice)
+    print(f"resistor voltage noise {density[0, 0]:.4e} V^2/Hz")
+    assert np.allclose(density, 4 * BOLTZMANN * KELVIN * 1e4, rtol=1e-4)
 
 
 def test_contributions_add():
