@@ -14,33 +14,40 @@ gasket-lc is a self-calibrating 2.4 GHz LC VCO for a Bluetooth Low Energy synthe
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/vco.toml`, the run behind `make check`. Each row is judged at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C). The worst corner is given. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+The core (pair, tail with its segments and dump switches, bank and fixed capacitors) is drawn in Magic from the kit's device generators by `layout/vco_core.tcl` and passes DRC and LVS. Every whole-circuit row below simulates its extracted netlist, with capacitance only and its parallel fingers merged by `scripts/merge_fingers.py`. The varactor, bias, buffer and divider are still schematics with estimated wire loads. The figures come from `signoff run` in one `.ci/run` in a clean clone (the run behind `make check`). Each row is judged at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high res and cap), ss_hot (1.62 V, 85 C, high res and cap), ff_cold (1.98 V, -40 C, low res and cap) and ss_cold_lowcap (1.62 V, -40 C, low res and cap). The worst corner is given. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Worst figure | At |
-|---|---|---|---|
-| Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -113.9 dBc/Hz | ss_cold |
-| Phase noise at typical (stretch) | at most -118 dBc/Hz | -114.5 dBc/Hz, missed | tt |
-| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.3475 GHz | ff_cold |
-| Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5981 GHz | ss_hot |
-| Least overlap of adjacent bands | at least 0 MHz | 15.35 MHz | ss_hot |
-| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.53 | tt, sample 5 |
-| Differential peak amplitude, code 31 | at least 0.8 V | 0.918 V | ss_hot |
-| Start-up to 90% of final amplitude | at most 200 ns | 111 ns | ss_hot |
-| Largest voltage across any device's terminals | at most 1.98 V | 2.29 V, missed | ff_cold |
-| Tail saturation margin over the cycle | at least 0 V | 0.113 V | ss_cold |
-| Supply power of the whole IP | at most 18 mW | 6.67 mW | tt |
-| First search decision, VCO 100 MHz above and below target | correct | correct | every corner |
-| Whole search on transistors, 8-cycle window | at most 80 MHz | 3.8 MHz (band 16, 2.4358 GHz, 2.6 us) | tt |
-| Buffer phase margin | at least 45 deg | 60.3 deg | ss_cold |
-| Buffer self-bias settling | at most 200 ns | 3.3 ns | ff_cold |
-| div16 exactly a sixteenth at the top of the band | exact | exact | every corner |
-| tail_bias step when b4 is set | at most 10 mV | 13.0 mV, missed | ss_cold |
+| Row | Limit | Worst figure | At | From |
+|---|---|---|---|---|
+| Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -114.3 dBc/Hz | ss_cold | extracted core |
+| Phase noise at typical (stretch) | at most -118 dBc/Hz | -115.9 dBc/Hz, missed | tt | extracted core |
+| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2992 GHz | ss_cold_lowcap | extracted core |
+| Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.572 GHz | ss_hot | extracted core |
+| Least overlap of adjacent bands | at least 0 MHz | 10.08 MHz | ss_hot | extracted core |
+| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.11 | tt, sample 3 | extracted core with mismatch |
+| Differential peak amplitude, code 31 | at least 0.8 V | 0.901 V | ss_hot | extracted core |
+| Start-up to 90% of final amplitude | at most 200 ns | 70.4 ns | ss_hot | extracted core |
+| Largest voltage across any device's terminals | at most 1.98 V | 2.43 V, missed | ff_cold | extracted core |
+| Tail saturation margin over the cycle | at least 0 V | 0.098 V | ss_cold | extracted core |
+| Supply power of the whole IP | at most 18 mW | 7.13 mW | tt | extracted core |
+| First search decision, VCO 100 MHz above and below target | correct | correct | every corner | extracted core |
+| Whole search on transistors, 8-cycle window | at most 80 MHz | 43.5 MHz | tt | extracted core |
+| Buffer phase margin | at least 45 deg | 57.2 deg | ss_cold_lowcap | schematic |
+| Buffer self-bias settling | at most 200 ns | 3.3 ns | ff_cold | schematic |
+| div16 exactly a sixteenth at the top of the band | exact | exact | every corner | extracted core |
+| div16 exactly a sixteenth at 2.9 GHz, 0.4 V a side | exact | exact | every corner | schematic |
+| First count window after power-up against the settled code | at most 2 MHz | 12.4 MHz, missed | ss_cold_lowcap | extracted core |
+| Varactor inflection from vtune 0.9 V | at most 60 mV | 27 mV | ss_hot | schematic |
+| Varactor replica current | 24.8 to 30.3 uA | 26.25 uA | ss_cold | schematic |
+| Replica source headroom over its Vdsat | at least 0 V | 0.089 V | ss_cold_lowcap | schematic |
+| vdd minus vgb | at least 0.2 V | 0.164 V, missed | ss_cold_lowcap | schematic |
+| tail_bias step when b4 is set, 125 ns and 4 us after | at most 10 mV | 1.20 mV | ss_cold | extracted core |
+| Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core (core configuration) |
 
-![Bands at tt](doc/bands_tt.png)
+The core configuration passes DRC (KLayout's deck and Magic's rules) and LVS, and its layout is 230 by 274 um. Its extracted wiring holds 3.25 pF in all (figure vco_core.wiring_fF), about 0.4 pF on each tank side. Before the fixed MIMs were made smaller to make up for it, extraction moved code 31 at tt from 2.263 to 2.158 GHz (a plain ngspice run of the core bench). The real-number model, the logic bench and the OpenROAD flow are not built yet, so their rows are not measured. Every row that is missed or not measured stands in `signoff/pending` with its reason.
 
-The plot shows each code's tuning range at tt from the same run's bands bench, drawn by `scripts/plot_bands.py` from the bench's log.
+![Layout of the core](doc/layout.png)
 
-The model, the logic bench and the OpenROAD flow are not built yet, so their rows are not measured. Every row that is missed or not measured stands in `signoff/pending` with its reason.
+The picture is drawn from the built GDS by `scripts/plot_layout.py` (`make layout-png`). The bank's 31 units sit in three rows above the tank lines, the cross-coupled pair below them, and the select row, tail row and source resistors at the bottom, with the DC bus on the left.
 
 ## Quick start
 
@@ -65,14 +72,16 @@ make check
 | `signoff` | the project's sign-off; only a run whose last line is SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE `d_cosim` | every bench |
 | Icarus Verilog | the band search in the whole-IP benches and its testbench |
-| SKY130 PDK (sky130A) under `$PDK_ROOT` | device models and sky130_fd_sc_hd cells |
-| Python 3 with numpy, scipy, spicelib, pytest | the measurement package `gasket` and its tests |
+| Magic and Netgen | the core's layout, extraction and LVS |
+| KLayout with its Python module (`$PYTHON_EXE`) | DRC, and the layout picture |
+| SKY130 PDK (sky130A) under `$PDK_ROOT` | device models, generators and sky130_fd_sc_hd cells |
+| Python 3 with numpy, scipy, spicelib, matplotlib, pytest | the measurement package `gasket` and its tests |
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
-| Core: pair, tail, bank | `ip/vco_core.spice` | vdd vss vmid outp outn tail_bias b0 b1 b2 b3 b4 |
+| Core: pair, tail, bank (drawn in `layout/vco_core.tcl`) | `ip/vco_core.spice` | vdd vss vmid outp outn tail_bias b0 b1 b2 b3 b4 |
 | Varactor pair | `ip/varactor.spice` | vdd vss outp outn vtune vgb |
 | Bias | `ip/bias.spice` | vdd vss iref en vmid tail_bias vgb |
 | Buffer | `ip/buffer.spice` | vdd vss inp inn outp outn |
@@ -85,22 +94,27 @@ Code 0 has every bank switch off and gives the highest frequency. Code 31 gives 
 
 ## Benches and cost
 
-The cost of a simulation was measured before the long benches were written, at tt with the 5 ps maximum step that frequency accuracy needs (the trapezoidal rule lowers an LC frequency by about (wh)^2/12). In plain ngspice, 20 ns of the core with its bias and inductor took 2.5 s, taken as the difference of a 20 ns and a 120 ns run. The whole IP, with the buffer and divider, runs at about 0.21 s per simulated nanosecond in the sign-off runs (the startup bench, 620 ns in 128 s). Every bench runs in CI. The minutes below are one run's CPU time on this machine, from `signoff sim` at the corner named, while the machine carried other runs.
+Every bench but the start-up and the two search benches starts from the enabled operating point, where the bias filters are settled, with a strong kick that brings the tank near full amplitude within 20 ns. The search benches enable the VCO 5 ns into the run, as a user's power-up does, and start the search 400 ns later. Benches use a 5 ps step cap where a frequency is read to the MHz and 10 ps where the band search runs with the logic. The CPU minutes below are one run at the corner named, from `signoff sim` while designing on this 8-core machine with other runs beside it, extracted core. `.ci/run` prints the whole run's wall and CPU time at its end.
 
 | Bench | What it runs | Runs in CI | CPU minutes per run |
 |---|---|---|---|
-| bands | three tune passes (0.3, 0.9, 1.5 V), each stepping all 32 codes, whole top | 4 corners and 8 mismatch samples at tt | 9 (tt) |
-| startup | code 31 at vtune 0.3 V, enable after a settled bias | 4 corners, and 4 more for each of two planted faults | 2.1 (tt) |
-| stress | codes 0, 15, 16 and 31 at vtune 0.3 and 1.5 V, every terminal pair | ff_cold | 3 |
-| tail | tail Vds against a replica's Vdsat, codes 0, 15, 16 and 31 | ss_cold | 2 |
-| power | supply power of the whole IP on code 31 | tt | 1.5 |
-| buffer | loop gain in AC and self-bias after a supply ramp | 4 corners | 0.3 |
-| pnoise | code and tune search to 2.44 GHz, then the ISF estimate | 4 corners | 6 (tt) |
-| first | divider at the top of the band, then two searches up to the first decision | 4 corners | 12 (tt) |
-| top | whole IP with band_cal in d_cosim, whole search with the 8-cycle window | tt | 20 (tt, loaded machine) |
+| bands | two tune passes (0.3 and 1.5 V) from the operating point, each stepping all 32 codes, whole top | 5 corners and 8 mismatch samples at tt | 5 (ss_hot) |
+| startup | code 31 at vtune 0.3 V, enable after a settled bias | 4 corners | 2 (tt) |
+| stress | codes 0, 15, 16 and 31 at vtune 0.3 and 1.5 V, every terminal pair | ff_cold | 1 |
+| tail | tail Vds against a replica's Vdsat, codes 0, 15, 16 and 31 | ss_cold | 0.5 |
+| power | supply power of the whole IP on code 31 | tt | 0.3 |
+| buffer | loop gain in AC and self-bias after a supply ramp | 5 corners | 0.1 |
+| divider | buffer and divider driven at 2.9 GHz with 0.4 V on each side | 5 corners | 0.2 |
+| cv | varactor C(V) as biased, and the replica's current and headroom | 5 corners | 0.1 |
+| b4step | the search's first b4 step, tail_bias 125 ns and 4 us after it, and the next window's frequency | 5 corners | 6.5 (tt) |
+| pnoise | code and tune search to 2.44 GHz, then the ISF estimate | 4 corners | 4.2 (tt) |
+| first | divider at the top of the band, the settled code 16, then two searches up to the first decision | 5 corners | 7.5 (tt) |
+| top | whole IP with band_cal in d_cosim, whole search with the 8-cycle window | tt | 15 (tt) |
+| core | the drawn core alone with the inductor, code 31 (core configuration) | 4 corners and two planted faults | 1 |
 
-A whole `.ci/run` in a clean clone took about 51 minutes of wall time on 8 cores, 39 of them in the spec rows and 9 in the planted faults.
+The clean-clone `.ci/run` behind the results took 35.0 minutes of wall time on 8 cores, over the 30-minute aim. Its CPU time was not measured: the line that prints it read the children's time from a pipeline and printed 0.0, and it was mended after that run. The table above adds up to about 185 CPU-minutes, over the 150 aimed at, most of it in bands (13 runs), first (5), b4step (5), top and pnoise. The overrun stands in `signoff/pending`.
 
+Outside CI, `make crossings` runs each block's shortest bench at the corner crossings, and `doc/crossings.md` records what it gave.
 
 ## Open items
 
