@@ -1,5 +1,6 @@
 b4step: tail bias and frequency after the search sets b4
 .include $ROOT/ip/vco.spice
+.include $ROOT/benches/divider_load.spice
 
 * Supplies and references
 Vdd vdd 0 {vdd}
@@ -23,52 +24,49 @@ Ven en_source 0 {vdd}
 Ren en_source en 100
 Ikick outp outn PWL(0 0 1n 0 1.05n 2m 1.25n 2m 1.3n 0)
 
-Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco
+* The tank, bias and buffer, with the divider's clock load
+Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn clk vco_analog
+Xload vdd 0 clk divider_load
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(xvco.tail_bias) v(vdd)
 
-* Step at 30 ns, then the first count window
+* Step at 30 ns, the first count window, and the tail bias 4 us after
 * The window opens four reference cycles (125 ns) after the code change and
-* lasts eight (250 ns). Each run's results are kept as strings, because the
-* next run starts a new plot. The 10 ps step of the first two runs lowers
-* both frequencies alike.
-tran 10p 400n 0 10p
+* lasts eight (250 ns). One run reads it all with a 20 ps step cap, which is
+* faster than 40 ps (fewer rejected steps) and lowers the window's frequency
+* and the settled one alike. Each run's results are kept as strings, because
+* the next run starts a new plot.
+tran 20p 4.05u 0 20p
 let vdiff = v(outp) - v(outn)
 meas tran bias_before avg v(xvco.tail_bias) from=10n to=28n
 meas tran bias_125 avg v(xvco.tail_bias) from=150n to=160n
+meas tran bias_4us avg v(xvco.tail_bias) from=4.02u to=4.05u
 meas tran window_first when vdiff=0 rise=1 from=155n
 meas tran window_last when vdiff=0 rise=501 from=155n
 let f_window = 500 / (window_last - window_first)
 let step_125 = abs(bias_125 - bias_before) * 1000
+let step_4us = abs(bias_4us - bias_before) * 1000
 let supply = v(vdd)[0]
 set f_window_value = "$&f_window"
 set step_125_value = "$&step_125"
+set step_4us_value = "$&step_4us"
 set supply_value = "$&supply"
 
-* Code 16 from the operating point
+* Code 16 from the operating point, with the same step cap
 alter @vb4[pwl] = [ 0 $supply_value 1e-6 $supply_value ]
-tran 10p 80n 0 10p
+tran 20p 80n 0 20p
 let vdiff = v(outp) - v(outn)
 meas tran settled_first when vdiff=0 rise=1 from=40n
 meas tran settled_last when vdiff=0 rise=61 from=40n
 let f_settled = 60 / (settled_last - settled_first)
 let window_error = ($f_window_value - f_settled) / 1e6
-set window_error_value = "$&window_error"
-
-* Tail bias 4 us after the step
-* A 40 ps step cap is enough for the bias filter, which is all this run reads.
-alter @vb4[pwl] = [ 0 0 30e-9 0 30.1e-9 $supply_value ]
-tran 40p 4.05u 0 40p
-meas tran long_before avg v(xvco.tail_bias) from=10n to=28n
-meas tran bias_4us avg v(xvco.tail_bias) from=4.02u to=4.05u
-let step_4us = abs(bias_4us - long_before) * 1000
-compose steps values $step_125_value $&step_4us
+compose steps values $step_125_value $step_4us_value
 let step_worst = vecmax(steps)
 echo "step_125ns_mv = $step_125_value"
-echo "step_4us_mv = $&step_4us"
+echo "step_4us_mv = $step_4us_value"
 echo "b4_tail_bias_step_mv = $&step_worst"
-echo "window_error_mhz = $window_error_value"
+echo "window_error_mhz = $&window_error"
 .endc
 .end

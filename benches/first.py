@@ -17,6 +17,10 @@ from wholeip import (REFERENCE_PERIOD, environment, fixed_code, logic_image,  # 
 
 WINDOW_CYCLES = 8
 OFFSET = 100e6
+# The search after a power-up starts 400 ns after enable; the start window
+# closes 0.8 to 1.2 us after enable over the corners.
+SEARCH_START = 400e-9
+SETTLED_FROM = 1.3e-6
 
 
 def divider_top(env):
@@ -39,25 +43,60 @@ def divider_top(env):
     return ratio, f_top
 
 
-def settled_code16(env):
-    # Same 10 ps step as the search runs, so their step error cancels
-    body = preamble(env, "Code 16 at mid-tune from the enabled operating point", settled=True)
+def powered_code16(env):
+    # The first trial code after a power-up, with the search's 10 ps step, so
+    # that their step error cancels. The operating point is not a settled
+    # start here: the onset of oscillation moves the tail gates through the
+    # tail's gate-drain charge, and the 25 us filter holds that shift (7.8 mV
+    # and 10 MHz at ss_cold_lowcap), where the start window after a power-up
+    # takes it up on the reference. The settled value is read after the start
+    # window, the first window where the search reads it. The divider's clock
+    # load stands in for the divider, which moves no frequency by more than
+    # 0.1 MHz.
+    body = preamble(env, "Code 16 at mid-tune after a power-up", settled=False, divider=False)
+    body += fixed_code(16, 0.9)
+    first_from = SEARCH_START + 200e-9
+    control = [
+        "save outp outn xvco.xbias.late",
+        f"tran 10p {SETTLED_FROM + 150e-9:.4g} 0 10p",
+        "let vd = v(outp) - v(outn)",
+        f"meas tran first_periods trig vd val=0 rise=1 td={first_from:.4g} targ vd val=0 rise=501 td={first_from:.4g}",
+        f"meas tran settled_periods trig vd val=0 rise=1 td={SETTLED_FROM:.4g}"
+        f" targ vd val=0 rise=301 td={SETTLED_FROM:.4g}",
+        f"meas tran late_level find v(xvco.xbias.late) at={SETTLED_FROM:.4g}",
+        "let f_first = 500 / first_periods",
+        "let f_settled = 300 / settled_periods",
+        f"let window_closed = late_level gt {0.5 * float(env['SIGNOFF_VDD']):.4g}",
+        'echo "f_first = $&f_first"',
+        'echo "f_settled = $&f_settled"',
+        'echo "window_closed = $&window_closed"',
+    ]
+    result = simulate(env, "powered", body, control, ["f_first", "f_settled", "window_closed"])
+    if result["window_closed"] < 0.5:
+        raise SimulationError(f"powered: the start window is still open {SETTLED_FROM * 1e6:.2f} us after enable")
+    return result
+
+
+def op_start_code16(env):
+    # The same code from the enabled operating point with the strong kick, as
+    # the benches of the tank start, to print how far that start reads off
+    body = preamble(env, "Code 16 at mid-tune from the enabled operating point", settled=True, divider=False)
     body += fixed_code(16, 0.9)
     control = [
         "save outp outn",
         "tran 10p 60n 0 10p",
         "let vd = v(outp) - v(outn)",
         "meas tran periods trig vd val=0 rise=1 td=25n targ vd val=0 rise=71 td=25n",
-        "let f_code16 = 70 / periods",
-        'echo "f_code16 = $&f_code16"',
+        "let f_op_start = 70 / periods",
+        'echo "f_op_start = $&f_op_start"',
     ]
-    return simulate(env, "settled", body, control, ["f_code16"])["f_code16"]
+    return simulate(env, "op_start", body, control, ["f_op_start"])["f_op_start"]
 
 
 def first_decision(env, name, target, image, settled):
     # After a power-up the search starts 400 ns after enable, and from the
     # enabled operating point it starts at once.
-    start, release = (60e-9, 20e-9) if settled else (400e-9, 150e-9)
+    start, release = (60e-9, 20e-9) if settled else (SEARCH_START, 150e-9)
     title = f"First search decision, target {target}, {'settled' if settled else 'after power-up'}"
     body = preamble(env, title, settled=settled) + search_logic(target, image, start, release)
 
@@ -101,10 +140,14 @@ def main():
     print(f"div_ratio_top = {ratio:.3f}")
     print(f"divider_ok = {int(ratio == 16.0)}")
 
-    # Measure the first trial code settled
-    print(f"first: {corner}: code 16 at tune 0.9 V from the enabled operating point", flush=True)
-    f_code16 = settled_code16(env)
+    # Measure the first trial code after a power-up, settled and in the first window
+    print(f"first: {corner}: code 16 at tune 0.9 V after a power-up", flush=True)
+    powered = powered_code16(env)
+    f_code16 = powered["f_settled"]
     print(f"f_code16_ghz = {f_code16 / 1e9:.4f}")
+    print(f"f_code16_first_window_ghz = {powered['f_first'] / 1e9:.4f}")
+    f_op_start = op_start_code16(env)
+    print(f"op_start_offset_mhz = {(f_op_start - f_code16) / 1e6:.2f}")
 
     # Run the search to its first decision on each side of the VCO
     above_target = math.floor((f_code16 - OFFSET) * gate)

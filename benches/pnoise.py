@@ -26,8 +26,10 @@ TUNE_SLOPE = 25e6
 TOLERANCE = 3e6
 MISS = 25e6
 
-LEAF_CELLS = ("vco_core", "varactor", "bias", "inductor", "buffer", "divider")
-TOP_NODES = "vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16".split()
+LEAF_CELLS = ("vco_core", "varactor", "bias", "inductor", "buffer")
+# The tank, bias and buffer, with the divider's clock load in place of the divider
+TOP_NODES = "vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn clk".split()
+LOAD_NODES = "vdd 0 clk".split()
 CORE = "xvco.xcore"
 BUFFER = "xvco.xbuffer"
 
@@ -144,7 +146,11 @@ class Bench:
         if borrowed:
             print(f"pnoise: cells taken from ip/ because the netlist lacks them: {' '.join(borrowed)}",
                   flush=True)
-        self.flat = flatten(self.cells, "vco", TOP_NODES, "xvco")
+        self.flat = flatten(self.cells, "vco_analog", TOP_NODES, "xvco")
+        load = flatten(parse_subcircuits((ROOT / "benches" / "divider_load.spice").read_text()),
+                       "divider_load", LOAD_NODES, "xload")
+        self.flat.elements.update(load.elements)
+        self.flat.nodes.update(load.nodes)
         self.runs = 0
 
         # put a zero probe on every slow source before any run
@@ -518,7 +524,7 @@ def main():
           " ISF (its dummy load only mirrors the divider)")
     print("# left out: segment and dump switches, clear bits' tail segments (their current goes to"
           " vdd), off bank switches, bank select devices, the buffer's second stage and dummy load,"
-          " the divider, bench source resistors, the bias and varactor blocks' noise near the"
+          " the divider's clock load, bench source resistors, the bias and varactor blocks' noise near the"
           " carrier, and slow paths other than tail_bias and the varactor gates")
     print(f"# wall time {elapsed:.0f} s, cpu time {cpu:.0f} s, {searched} search, {stepped} static"
           f" and {isf.runs} ISF runs")

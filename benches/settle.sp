@@ -34,7 +34,7 @@ Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xvco.vgb) v(xvco.tail_bias)
+save v(outp) v(outn) v(xvco.xanalog.vgb) v(xvco.xanalog.tail_bias)
 tran 5p 1.6u 0 5p
 let vdiff = v(outp) - v(outn)
 
@@ -71,13 +71,13 @@ echo "f_window_ghz = $&window"
 echo "window_error_mhz = $&window_error"
 
 * Bias nodes over 20 ns against their settled values
-meas tran vgb_settled avg v(xvco.vgb) from=1.35u to=1.6u
-meas tran tail_settled avg v(xvco.tail_bias) from=1.35u to=1.6u
+meas tran vgb_settled avg v(xvco.xanalog.vgb) from=1.35u to=1.6u
+meas tran tail_settled avg v(xvco.xanalog.tail_bias) from=1.35u to=1.6u
 foreach delay 180 480 980
   let start = ($delay + 20) * 1e-9
   let stop = ($delay + 40) * 1e-9
-  meas tran vgb_point avg v(xvco.vgb) from=$&start to=$&stop
-  meas tran tail_point avg v(xvco.tail_bias) from=$&start to=$&stop
+  meas tran vgb_point avg v(xvco.xanalog.vgb) from=$&start to=$&stop
+  meas tran tail_point avg v(xvco.xanalog.tail_bias) from=$&start to=$&stop
   let vgb_error = (vgb_point - vgb_settled) * 1000
   let tail_error = (tail_point - tail_settled) * 1000
   echo "vgb_error_{$delay}ns_mv = $&vgb_error"

@@ -1,5 +1,6 @@
 startup: code 31, vtune 0.3 V, tail enabled after settled bias
 .include $ROOT/ip/vco.spice
+.include $ROOT/benches/divider_load.spice
 
 * Supplies and references
 Vdd vdd 0 {vdd}
@@ -27,7 +28,9 @@ Ren en_source en 100
 * ngspice has no noise in a transient.
 Ikick outp outn PWL(0 0 20n 0 20.05n 1u 20.1n 0)
 
-Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco
+* The tank, bias and buffer, with the divider's clock load
+Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn clk vco_analog
+Xload vdd 0 clk divider_load
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ print(f"stress: worst pair {pair} of {device}")
 print(f"max_pair_v = {volts:.4f}")
 
 # Report the oscillator's own blocks apart from the clocked logic
-analog = [entry for entry in pairs if entry[0].split(".")[2] in ANALOG_BLOCKS]
+analog = [entry for entry in pairs if set(entry[0].split(".")) & set(ANALOG_BLOCKS)]
 volts, device, pair = largest_pair(analog, pair_max)
 print(f"stress: worst pair in core, varactor and bias is {pair} of {device}")
 print(f"max_pair_analog_v = {volts:.4f}")

@@ -1,5 +1,6 @@
 tail: tail saturation margin over the cycle, codes 0, 15, 16 and 31
 .include $ROOT/ip/vco.spice
+.include $ROOT/benches/divider_load.spice
 
 * Supplies and references
 Vdd vdd 0 {vdd}
@@ -27,7 +28,9 @@ Ven en_source 0 {vdd}
 Ren en_source en 100
 Ikick outp outn PWL(0 0 1n 0 1.05n 2m 1.25n 2m 1.3n 0)
 
-Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco
+* The tank, bias and buffer, with the divider's clock load
+Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn clk vco_analog
+Xload vdd 0 clk divider_load
 
 * Tail replica
 * Same device as the tail, at the tail's measured Vgs, for its Vdsat

@@ -51,9 +51,12 @@ def logic_image(env):
     return "band_cal_cosim.vvp"
 
 
-def preamble(env, title, settled):
+def preamble(env, title, settled, divider=True):
+    # Without the divider, its clock load stands in for it
     includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], standard_cells(env["SIGNOFF_HEADER"]),
                 ROOT / "ip" / "vco.spice"]
+    if not divider:
+        includes.append(ROOT / "benches" / "divider_load.spice")
     for path in includes:
         if not Path(path).is_file():
             raise SimulationError(f"{path} not found")
@@ -74,7 +77,12 @@ def preamble(env, title, settled):
     else:
         lines += ["* Enable after power-up and start kick", "Ven en_source 0 pwl(0 0 5n 0 5.1n {vdd})",
                   "Ikick outp outn pwl(0 0 5n 0 5.05n 1u 5.15n 1u 5.2n 0)"]
-    lines += ["Ren en_source en 50", "", "Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco"]
+    lines += ["Ren en_source en 50", ""]
+    if divider:
+        lines.append("Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco")
+    else:
+        lines += ["Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn clk vco_analog",
+                  "Xload vdd 0 clk divider_load"]
     return lines
 
 

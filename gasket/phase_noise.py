@@ -101,16 +101,21 @@ def parse_values(log, tag, shape):
     return values
 
 
-def noise_commands(output, frequencies, tag, point):
+def point_commands(analysis, value, frequencies, tag, point):
+    # One single-frequency analysis a line, its value echoed with its indices
     lines = []
     for index, frequency in enumerate(frequencies):
         lines += [
-            f"noise v({output}) vgasket_in lin 1 {frequency:.6e} {frequency:.6e}",
-            "let gasket_value = onoise_spectrum",
+            f"{analysis} {frequency:.6e} {frequency:.6e}",
+            f"let gasket_value = {value}",
             f'echo "{tag} {point} {index} $&gasket_value"',
             "destroy all",
         ]
     return lines
+
+
+def noise_commands(output, frequencies, tag, point):
+    return point_commands(f"noise v({output}) vgasket_in lin 1", "onoise_spectrum", frequencies, tag, point)
 
 
 def terminal_deck(header, instance, terminals, sense, biases, frequencies, name, drive=None):
@@ -143,13 +148,7 @@ def terminal_deck(header, instance, terminals, sense, biases, frequencies, name,
                      for terminal, value in zip(terminals, row)]
         commands += noise_commands("gasket_out", frequencies, "gasket_noise", point)
         if drive is not None:
-            for index, frequency in enumerate(frequencies):
-                commands += [
-                    f"ac lin 1 {frequency:.6e} {frequency:.6e}",
-                    "let gasket_value = mag(v(gasket_out))",
-                    f'echo "gasket_admittance {point} {index} $&gasket_value"',
-                    "destroy all",
-                ]
+            commands += point_commands("ac lin 1", "mag(v(gasket_out))", frequencies, "gasket_admittance", point)
     deck = "\n".join(lines) + "\n" + control_block(commands) + ".end\n"
     return deck, (len(biases), len(frequencies))
 

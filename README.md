@@ -87,14 +87,14 @@ make check
 | Buffer | `ip/buffer.spice` | vdd vss inp inn outp outn |
 | Divider | `ip/divider.spice` | vdd vss clk div16 |
 | Inductor model | `ip/inductor.spice` | a b loss |
-| Top | `ip/vco.spice` | vdd vss iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 |
+| Top: the analog part (`vco_analog`) and the divider (`vco`) | `ip/vco.spice` | vdd vss iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 (`vco_analog` ends in clk) |
 | Band search | `rtl/band_cal.sv` | clk_ref rst_n start div_clk window[2:0] target[9:0] band[4:0] done busy error |
 
 Code 0 has every bank switch off and gives the highest frequency. Code 31 gives the lowest. Set target to floor(f x window time / 16) for a wanted frequency f, where the window is 2^(window+3) reference cycles.
 
 ## Benches and cost
 
-Every bench but the start-up and the two search benches starts from the enabled operating point, where the bias filters are settled, with a strong kick that brings the tank near full amplitude within 20 ns. The search benches enable the VCO 5 ns into the run, as a user's power-up does, and start the search 400 ns later. Benches use a 5 ps step cap where a frequency is read to the MHz and 10 ps where the band search runs with the logic. The CPU minutes below are one run at the corner named, from `signoff sim` while designing on this 8-core machine with other runs beside it, extracted core. `.ci/run` prints the whole run's wall and CPU time at its end.
+The start-up bench and the search runs enable the VCO during the run, as a user's power-up does; the searches start 400 ns after enable. The other benches start from the enabled operating point with a strong kick that brings the tank near full amplitude within 20 ns. That start is not settled for the slow bias nodes: at the onset of oscillation the tail's gate-drain charge moves, and the 25 us tail filter holds the shift (7.8 mV on tail_bias and 13 mV on vgb at ss_cold_lowcap, where code 16 then reads 10 MHz low). After a power-up the start window takes that shift up on the reference. The first bench prints, as op_start_offset_mhz, how far the operating-point start reads from the settled power-up at each corner, and takes its settled value from the power-up. The benches that read nothing behind the buffer (bands, b4step, startup, tail, pnoise) load the buffer with the divider's clock load, `benches/divider_load.spice`, in place of the divider: at tt the bands bench read every code within 0.13 MHz of the whole divider at about six tenths of the CPU time. Benches use a 5 ps step cap where a frequency is read to the MHz, 10 ps where the band search runs with the logic, and 20 ps for the 4 us read of the b4step bench. The CPU minutes below are one run at the corner named, from `signoff sim` while designing on this 8-core machine with other runs beside it, extracted core. `.ci/run` prints the whole run's wall and CPU time at its end.
 
 | Bench | What it runs | Runs in CI | CPU minutes per run |
 |---|---|---|---|

@@ -77,3 +77,7 @@ When d_cosim could not open the band search's image, ngspice only warned and ran
 ## Short code slots in the bands bench
 
 A bands pass with 12 ns per code, 6 ns of it settling, read up to 4 MHz off the 20 ns pass at the codes where several bits change (code 16 at tt). The bank plates reach their bias through 100 kOhm, and the amplitude moves with each tail segment. The bench keeps 20 ns per code.
+
+## The operating-point start left the tail bias off its settled value
+
+The settle_error row read 12.4 MHz at ss_cold_lowcap against a reference run that started from the enabled operating point with a strong kick. That start is not settled for the slow bias nodes. At the operating point the tank does not oscillate and the tail sits in triode; at the onset of oscillation the tail's gate-drain charge moves, and the 25 us tail filter holds the shift. In a scratch run at ss_cold_lowcap (code 16, vtune 0.9 V, extracted core, the divider's clock load in place of the divider, 10 ps step) tail_bias rose 7.8 mV and vgb 13 mV above their operating-point values within 25 ns, with a 1 uA kick as with a 2 mA one, and the frequency read 2.4857 GHz. After a power-up, where the start window holds the tail gates on the reference through the onset, tail_bias stays within 0.5 mV of the reference and the frequency reads 2.4961 GHz after the start window closes. The search's own first window after a power-up was never 12 MHz off; the reference was 10 MHz low. The first bench now takes the settled value from a power-up run read after the start window (1.3 us), and prints, as op_start_offset_mhz, how far the operating-point start reads from it at each corner. The benches of the tank (bands, b4step, tail, stress, power, pnoise) still start from the operating point and carry that offset in their absolute frequencies; their rows are relative or keep margins of 50 MHz and more.
