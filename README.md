@@ -20,10 +20,10 @@ The core (pair, tail with its segments and dump switches, bank and fixed capacit
 |---|---|---|---|---|
 | Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -114.3 dBc/Hz | ss_cold | extracted core |
 | Phase noise at typical (stretch) | at most -118 dBc/Hz | -115.9 dBc/Hz, missed | tt | extracted core |
-| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2992 GHz | ss_cold_lowcap | extracted core |
-| Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.572 GHz | ss_hot | extracted core |
-| Least overlap of adjacent bands | at least 0 MHz | 10.08 MHz | ss_hot | extracted core |
-| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.11 | tt, sample 3 | extracted core with mismatch |
+| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2968 GHz | ss_cold_lowcap | extracted core |
+| Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5678 GHz | ss_hot | extracted core |
+| Least overlap of adjacent bands | at least 0 MHz | 9.62 MHz | ss_hot | extracted core |
+| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.105 | tt, sample 2 | extracted core with mismatch |
 | Differential peak amplitude, code 31 | at least 0.8 V | 0.901 V | ss_hot | extracted core |
 | Start-up to 90% of final amplitude | at most 200 ns | 70.4 ns | ss_hot | extracted core |
 | Largest voltage across any device's terminals | at most 1.98 V | 2.43 V, missed | ff_cold | extracted core |
@@ -35,13 +35,15 @@ The core (pair, tail with its segments and dump switches, bank and fixed capacit
 | Buffer self-bias settling | at most 200 ns | 3.3 ns | ff_cold | schematic |
 | div16 exactly a sixteenth at the top of the band | exact | exact | every corner | extracted core |
 | div16 exactly a sixteenth at 2.9 GHz, 0.4 V a side | exact | exact | every corner | schematic |
-| First count window after power-up against the settled code | at most 2 MHz | 12.4 MHz, missed | ss_cold_lowcap | extracted core |
+| First count window after power-up against the settled code | at most 2 MHz | 1.50 MHz | ff_cold | extracted core |
 | Varactor inflection from vtune 0.9 V | at most 60 mV | 27 mV | ss_hot | schematic |
 | Varactor replica current | 24.8 to 30.3 uA | 26.25 uA | ss_cold | schematic |
 | Replica source headroom over its Vdsat | at least 0 V | 0.089 V | ss_cold_lowcap | schematic |
 | vdd minus vgb | at least 0.2 V | 0.164 V, missed | ss_cold_lowcap | schematic |
-| tail_bias step when b4 is set, 125 ns and 4 us after | at most 10 mV | 1.20 mV | ss_cold | extracted core |
+| tail_bias step when b4 is set, 125 ns and 4 us after | at most 10 mV | 1.04 mV | ss_hot | extracted core |
 | Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core (core configuration) |
+
+The bands bench reads every frequency 0.12 to 0.17% low from its 10 ps step cap, and, from its start at the enabled operating point, as the first bench's op_start_offset_mhz shows at code 16: 1.7 to 2.2 MHz low at tt, ss_hot and ff_cold, 9.8 MHz at ss_cold and 11.1 MHz at ss_cold_lowcap. Both are optimistic for the lowest frequency and pessimistic for the highest; the lowest frequency at ss_cold_lowcap would still sit near 2.31 GHz, 50 MHz inside its limit. The overlaps are differences of neighbouring codes in one run, which both offsets leave within a fraction of a MHz.
 
 The core configuration passes DRC (KLayout's deck and Magic's rules) and LVS, and its layout is 230 by 274 um. Its extracted wiring holds 3.25 pF in all (figure vco_core.wiring_fF), about 0.4 pF on each tank side. Before the fixed MIMs were made smaller to make up for it, extraction moved code 31 at tt from 2.263 to 2.158 GHz (a plain ngspice run of the core bench). The real-number model, the logic bench and the OpenROAD flow are not built yet, so their rows are not measured. Every row that is missed or not measured stands in `signoff/pending` with its reason.
 
@@ -94,25 +96,25 @@ Code 0 has every bank switch off and gives the highest frequency. Code 31 gives 
 
 ## Benches and cost
 
-The start-up bench and the search runs enable the VCO during the run, as a user's power-up does; the searches start 400 ns after enable. The other benches start from the enabled operating point with a strong kick that brings the tank near full amplitude within 20 ns. That start is not settled for the slow bias nodes: at the onset of oscillation the tail's gate-drain charge moves, and the 25 us tail filter holds the shift (7.8 mV on tail_bias and 13 mV on vgb at ss_cold_lowcap, where code 16 then reads 10 MHz low). After a power-up the start window takes that shift up on the reference. The first bench prints, as op_start_offset_mhz, how far the operating-point start reads from the settled power-up at each corner, and takes its settled value from the power-up. The benches that read nothing behind the buffer (bands, b4step, startup, tail, pnoise) load the buffer with the divider's clock load, `benches/divider_load.spice`, in place of the divider: at tt the bands bench read every code within 0.13 MHz of the whole divider at about six tenths of the CPU time. Benches use a 5 ps step cap where a frequency is read to the MHz, 10 ps where the band search runs with the logic, and 20 ps for the 4 us read of the b4step bench. The CPU minutes below are one run at the corner named, from `signoff sim` while designing on this 8-core machine with other runs beside it, extracted core. `.ci/run` prints the whole run's wall and CPU time at its end.
+The start-up bench and the search runs enable the VCO during the run, as a user's power-up does; the searches start 400 ns after enable. The other benches start from the enabled operating point with a strong kick that brings the tank near full amplitude within 20 ns. That start is not settled for the slow bias nodes: at the onset of oscillation the tail's gate-drain charge moves, and the 25 us tail filter holds the shift (7.8 mV on tail_bias and 13 mV on vgb at ss_cold_lowcap, where code 16 then reads 10 MHz low). After a power-up the start window takes that shift up on the reference. The first bench prints, as op_start_offset_mhz, how far the operating-point start reads from the settled power-up at each corner, and takes its settled value from the power-up. The benches that read nothing behind the buffer (bands, b4step, startup, tail, pnoise) load the buffer with the divider's clock load, `benches/divider_load.spice`, in place of the divider: at tt the bands bench read every code within 0.13 MHz of the whole divider at about six tenths of the CPU time. Benches use a 5 ps step cap where a frequency is read to the MHz, 10 ps where the band search runs with the logic, and 20 ps for the 4 us read of the b4step bench. `.ci/run` prints the whole run's wall and CPU time at its end.
 
 | Bench | What it runs | Runs in CI | CPU minutes per run |
 |---|---|---|---|
-| bands | two tune passes (0.3 and 1.5 V) from the operating point, each stepping all 32 codes, whole top | 5 corners and 8 mismatch samples at tt | 5 (ss_hot) |
-| startup | code 31 at vtune 0.3 V, enable after a settled bias | 4 corners | 2 (tt) |
-| stress | codes 0, 15, 16 and 31 at vtune 0.3 and 1.5 V, every terminal pair | ff_cold | 1 |
-| tail | tail Vds against a replica's Vdsat, codes 0, 15, 16 and 31 | ss_cold | 0.5 |
-| power | supply power of the whole IP on code 31 | tt | 0.3 |
+| bands | two tune passes (0.3 and 1.5 V) from the operating point, each stepping all 32 codes, 10 ps step cap, divider's clock load | 5 corners and 8 mismatch samples at tt | 3.8 to 4.7 |
+| startup | code 31 at vtune 0.3 V, enable after a settled bias, divider's clock load | 4 corners | 1.8 to 1.9 |
+| stress | codes 0, 15, 16 and 31 at vtune 0.3 and 1.5 V, every terminal pair, whole IP | ff_cold | 2.0 |
+| tail | tail Vds against a replica's Vdsat, codes 0, 15, 16 and 31, divider's clock load | ss_cold | 0.7 |
+| power | supply power of the whole IP on code 31 | tt | 0.5 |
 | buffer | loop gain in AC and self-bias after a supply ramp | 5 corners | 0.1 |
 | divider | buffer and divider driven at 2.9 GHz with 0.4 V on each side | 5 corners | 0.2 |
 | cv | varactor C(V) as biased, and the replica's current and headroom | 5 corners | 0.1 |
-| b4step | the search's first b4 step, tail_bias 125 ns and 4 us after it, and the next window's frequency | 5 corners | 6.5 (tt) |
-| pnoise | code and tune search to 2.44 GHz, then the ISF estimate | 4 corners | 4.2 (tt) |
-| first | divider at the top of the band, the settled code 16, then two searches up to the first decision | 5 corners | 7.5 (tt) |
-| top | whole IP with band_cal in d_cosim, whole search with the 8-cycle window | tt | 15 (tt) |
-| core | the drawn core alone with the inductor, code 31 (core configuration) | 4 corners and two planted faults | 1 |
+| b4step | the search's first b4 step, tail_bias 125 ns and 4 us after it and the next window's frequency, one 4 us run with a 20 ps step cap, divider's clock load | 5 corners | 6.8 to 8.8 |
+| pnoise | code and tune search to 2.44 GHz, then the ISF estimate, divider's clock load | 4 corners | 4.0 to 4.7 |
+| first | divider at the top of the band, code 16 after a power-up (1.45 us) and from the operating point, then two searches with the divider and the logic up to the first decision (1.0 and 0.66 us) | 5 corners | 15.8 to 21.6 |
+| top | whole IP with band_cal in d_cosim, whole search with the 8-cycle window (3.3 us) | tt | 24.3 |
+| core | the drawn core alone with the inductor, code 31 (core configuration) | 4 corners and two planted faults | 1.1 to 1.3 |
 
-The clean-clone `.ci/run` behind the results took 35.0 minutes of wall time on 8 cores, over the 30-minute aim. Its CPU time was not measured: the line that prints it read the children's time from a pipeline and printed 0.0, and it was mended after that run. The table above adds up to about 185 CPU-minutes, over the 150 aimed at, most of it in bands (13 runs), first (5), b4step (5), top and pnoise. The overrun stands in `signoff/pending`.
+The CPU minutes are each run's time in the clean-clone `.ci/run` behind the results (from its run folders; every run is one ngspice at a time). That run took 39.1 minutes of wall time and 252.2 CPU-minutes on 8 cores, against 30 minutes and 150 CPU-minutes. The sum is first 91, bands 54, b4step 39, top 24, pnoise 17 and startup 7 CPU-minutes; the core configuration, its faults and the rest take about 10. The wall time is set by top: in that run it started 10.3 minutes in, after the runs of bands, pnoise, startup, stress, tail, power and first had started, and ended at 34.6 minutes, and the core configuration followed. The overrun stands in `signoff/pending`.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings, and `doc/crossings.md` records what it gave.
 
