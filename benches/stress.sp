@@ -35,5 +35,14 @@ set num_threads=1
 * Keep every node from 20 ns on; the post step takes each device's pairs
 tran 10p 260n 20n 5p
 write stress.raw
+* The code slots of the sources above, for the post step
+echo "slot 0 0.3 20e-9 50e-9"
+echo "slot 15 0.3 50e-9 80e-9"
+echo "slot 16 0.3 80e-9 110e-9"
+echo "slot 31 0.3 110e-9 140e-9"
+echo "slot 0 1.5 140e-9 170e-9"
+echo "slot 15 1.5 170e-9 200e-9"
+echo "slot 16 1.5 200e-9 230e-9"
+echo "slot 31 1.5 230e-9 260e-9"
 .endc
 .end

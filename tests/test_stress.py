@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from gasket.netlist import Element, NetlistError
-from gasket.stress import device_pairs, largest_pair
+from gasket.stress import device_pairs, largest_in_windows, largest_pair
 
 TIME = np.linspace(0, 1e-9, 101)
 WAVES = {
@@ -66,3 +66,19 @@ def test_wrong_node_count_fails():
 def test_missing_waveform_fails():
     with pytest.raises(KeyError):
         worst([nfet("x.a", "outp", "nowhere", "0")])
+
+
+def test_worst_window_is_named():
+    print("stress: a pair that peaks in one window only is found there")
+    devices = [nfet("x.quiet", "tail", "tail", "0"), nfet("x.kicked", "outp", "tail", "tail")]
+    peaks = {0: 0.3, 1: 2.1, 2: 0.4}
+
+    def window_max(node_a, node_b, index):
+        base = pair_max(node_a, node_b)
+        return base * peaks[index] / 0.4 if "outp" in (node_a, node_b) else base
+
+    volts, device, pair, index = largest_in_windows(device_pairs(devices), window_max, [0, 1, 2])
+    assert (device, index) == ("x.kicked", 1)
+    # the same pair outside the kicked window
+    volts_rest, _, _, index_rest = largest_in_windows(device_pairs(devices), window_max, [0, 2])
+    assert index_rest == 2 and volts_rest < volts

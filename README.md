@@ -102,7 +102,7 @@ The start-up bench and the search runs enable the VCO during the run, as a user'
 |---|---|---|---|
 | bands | two tune passes (0.3 and 1.5 V) from the operating point, each stepping all 32 codes, 10 ps step cap, divider's clock load | 5 corners and 8 mismatch samples at tt | 3.8 to 4.7 |
 | startup | code 31 at vtune 0.3 V, enable after a settled bias, divider's clock load | 4 corners | 1.8 to 1.9 |
-| stress | codes 0, 15, 16 and 31 at vtune 0.3 and 1.5 V, every terminal pair, whole IP | ff_cold | 2.0 |
+| stress | codes 0, 15, 16 and 31 at vtune 0.3 and 1.5 V, every terminal pair, whole IP, with the worst pair also split into steady oscillation, bank-code changes, and buffer and divider | ff_cold | 2.0 |
 | tail | tail Vds against a replica's Vdsat, codes 0, 15, 16 and 31, divider's clock load | ss_cold | 0.7 |
 | power | supply power of the whole IP on code 31 | tt | 0.5 |
 | buffer | loop gain in AC and self-bias after a supply ramp | 5 corners | 0.1 |

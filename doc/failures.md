@@ -42,6 +42,27 @@ tail_bias carried 2.4 nV/rtHz at 1 MHz, three times what the RC filter leaves. T
 
 The first stress run at ff_cold reached 2.29 V, above the 1.98 V limit. The divider's TSPC nodes and the buffer's clock overshoot the rails on fast edges, and with the supply itself at 1.98 V no clocked node can stay within the limit. In the core the tank peaked at 2.0 V. The pfets were narrowed to lower the common mode, the tail was cut by 10%, and the varactor bias resistors were moved over an n-well at vdd. The bank MIMs still see 2.12 V when a unit switches off at the tank's peak.
 
+## Device stress at ff_cold, by cause
+
+The stress row stays at attempt 3 of 3, and its limit and scope stay as they are. The stress bench now splits its figure by cause (signoff sim stress at ff_cold, 1.98 V, -40 C, extracted core, one run; ff_cold is the row's only corner and the other corners were not run):
+
+| Figure | Worst pair | Device | When |
+|---|---|---|---|
+| max_tank_steady_v, tank-connected devices in steady oscillation | 1.973 V | source to body of a pair nfet (outp against vss) | code 0 at vtune 1.5 V |
+| max_code_change_v, any device in the 10 ns after a bank-code change | 2.432 V | drain to body of bit 0's vmid pfet in its bank select (bias0 against vdd) | code 31 at 0.3 V to code 0 at 1.5 V |
+| max_buffer_divider_v, buffer and divider | 2.286 V | drain to gate of the divider's third-stage clocked pfet | code 31 at vtune 1.5 V |
+
+Causes:
+- Steady oscillation: the tank's peak, its common mode (1.39 V, 0.70 of vdd) plus its single-ended amplitude (0.58 V), reaches 1.973 V against vss at code 0, where the tank resistance and the amplitude are highest (same run, outp between 150 and 170 ns). It meets 1.98 V by 7 mV.
+- Bank-code change: when the bits fall, each bit's bias line is let go by its 1 um pull-down and taken to vmid by two 1 um devices, and on the drawn core bias0 runs beside the b4 line for about 88 fF. The falling b-lines pull it to -0.45 V before the vmid devices restore it. On the schematic, without that coupling, the same changes gave 2.12 V, from the bank plates: a unit whose switch opens while its plates are still near vss swings with the tank around vss until the 100 kOhm bias resistors lift it to vmid, about 6 ns later.
+- Buffer and divider: the TSPC stages' dynamic nodes float by design, and the buffer's clock edges at ff_cold kick them past the rails through the clocked devices' gate-drain capacitance. With the supply itself at 1.98 V any overshoot of a node past either rail puts more than 1.98 V across some pair.
+
+Fixes tried: narrower pfets for a lower common mode, 10% less tail and the varactor bias resistors over an n-well at vdd (attempt 2) took the analog blocks from 2.29 to 2.12 V on the schematic; their cost in phase noise, power and area was not measured apart from the rest of that step. Divider variants with static stages gave no better than 2.16 V (scratch runs).
+
+The review of the first landing suggested, for the analog part, moving an off unit's bias to vmid before its switch opens (break-before-make) and putting the common mode back near 0.65 of vdd. Weighed by hand against the run above: with the plates at vmid before the switch opens, an off unit's plates swing about vmid (0.9 V) by at most the tank's single-ended amplitude, 0.58 V, so they stay within 0.32 to 1.48 V, and the bank would no longer add to the steady 1.973 V. The cost, by hand, is a delay of a few ns in each bit's select (two inverters and a small capacitor, about 10 um2 a bit) and the same few ns added to each code change, inside the search's 125 ns wait. A common mode back at 0.65 of vdd (1.29 V at ff_cold) would lower the steady peak by about 0.1 V, to near 1.87 V, at the cost of tail headroom at ss_cold, where the tail margin is 0.098 V (clean-clone CI run). The layout's coupling of bias0 to b4 needs its own mend: a grounded shield between the lines or a stiffer pull to vmid, both small in area and free in phase noise and power.
+
+Could a fourth attempt meet 1.98 V? For the analog blocks, plausibly: the steady figure already meets it, and the two code-change causes above have fixes that cost little; no run here shows it. For the buffer and divider at a 1.98 V supply, every rail-to-rail clock edge must overshoot by less than a few millivolts, which at ff_cold needs edges slow enough to eat into the divider's 2.9 GHz margin (row divider_margin); that has not been shown possible, and the fourth attempt is not designed in this step.
+
 ## Band shifted up at ff_cold
 
 The bands at ff_cold sat 6% above tt, because the low MIM corner acts on the bank, the fixed capacitors and the coupling capacitors. Code 31 reached only 2.418 GHz against the 2.36 GHz limit. The bank unit was widened from 4.3 to 4.9 um and the varactor by a similar share, which brings code 31 below 2.36 GHz at ff_cold.
@@ -80,4 +101,4 @@ A bands pass with 12 ns per code, 6 ns of it settling, read up to 4 MHz off the 
 
 ## The operating-point start left the tail bias off its settled value
 
-The settle_error row read 12.4 MHz at ss_cold_lowcap against a reference run that started from the enabled operating point with a strong kick. That start is not settled for the slow bias nodes. At the operating point the tank does not oscillate and the tail sits in triode; at the onset of oscillation the tail's gate-drain charge moves, and the 25 us tail filter holds the shift. In a scratch run at ss_cold_lowcap (code 16, vtune 0.9 V, extracted core, the divider's clock load in place of the divider, 10 ps step) tail_bias rose 7.8 mV and vgb 13 mV above their operating-point values within 25 ns, with a 1 uA kick as with a 2 mA one, and the frequency read 2.4857 GHz. After a power-up, where the start window holds the tail gates on the reference through the onset, tail_bias stays within 0.5 mV of the reference and the frequency reads 2.4961 GHz after the start window closes. The search's own first window after a power-up was never 12 MHz off; the reference was 10 MHz low. The first bench now takes the settled value from a power-up run read after the start window (1.3 us), and prints, as op_start_offset_mhz, how far the operating-point start reads from it at each corner. The benches of the tank (bands, b4step, tail, stress, power, pnoise) still start from the operating point and carry that offset in their absolute frequencies; their rows are relative or keep margins of 50 MHz and more.
+The settle_error row read 12.4 MHz at ss_cold_lowcap against a reference run that started from the enabled operating point with a strong kick. That start is not settled for the slow bias nodes. At the operating point the tank does not oscillate and the tail sits in triode; at the onset of oscillation the tail's gate-drain charge moves, and the 25 us tail filter holds the shift. In a scratch run at ss_cold_lowcap (code 16, vtune 0.9 V, extracted core, the divider's clock load in place of the divider, 10 ps step) tail_bias rose 7.8 mV and vgb 13 mV above their operating-point values within 25 ns, with a 1 uA kick as with a 2 mA one, and the frequency read 2.4857 GHz. After a power-up, where the start window holds the tail gates on the reference through the onset, tail_bias stays within 0.5 mV of the reference and the frequency reads 2.4961 GHz after the start window closes. The search's own first window after a power-up was never 12 MHz off; the reference was 10 MHz low. The first bench now takes the settled value from a power-up run read after the start window (1.3 us), and prints, as op_start_offset_mhz, how far the operating-point start reads from it at each corner. The benches of the tank (bands, b4step, tail, stress, power, pnoise) still start from the operating point. Their frequencies read 1.7 to 11.1 MHz low against the settled power-up (op_start_offset_mhz in the clean-clone CI run), which the band rows' margins of 50 MHz hold, and their tail gates sit up to 7.8 mV above the settled value, so the tail margin, stress and power figures are read at that slightly higher tail current.
