@@ -14,7 +14,7 @@ gasket-lc is a self-calibrating 2.4 GHz LC VCO for a Bluetooth Low Energy synthe
 
 ## Results
 
-The core (pair, tail with its segments and dump switches, bank and fixed capacitors) is drawn in Magic from the kit's device generators by `layout/vco_core.tcl` and passes DRC and LVS. Every whole-circuit row below simulates its extracted netlist, with capacitance only and its parallel fingers merged by `scripts/merge_fingers.py`. The varactor, bias, buffer and divider are still schematics with estimated wire loads. The figures come from `signoff run` in one `.ci/run` in a clean clone (the run behind `make check`). Each row is judged at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high res and cap), ss_hot (1.62 V, 85 C, high res and cap), ff_cold (1.98 V, -40 C, low res and cap) and ss_cold_lowcap (1.62 V, -40 C, low res and cap). The worst corner is given. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+The core (pair, tail with its segments and dump switches, bank and fixed capacitors) is drawn in Magic from the kit's device generators by `layout/vco_core.tcl` and passes DRC and LVS. Every whole-circuit row below simulates its extracted netlist, with capacitance only and its parallel fingers merged by `scripts/merge_fingers.py`. The varactor, bias, buffer and divider are still schematics with estimated wire loads. The figures come from `signoff run` in one `.ci/run` in a clean clone of commit 9cba182 (the run behind `make check`); the split of the stress figure by cause, in `signoff/pending`, comes from `signoff sim stress` at ff_cold on a later commit. Each row is judged at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high res and cap), ss_hot (1.62 V, 85 C, high res and cap), ff_cold (1.98 V, -40 C, low res and cap) and ss_cold_lowcap (1.62 V, -40 C, low res and cap). The worst corner is given. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst figure | At | From |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ The start-up bench and the search runs enable the VCO during the run, as a user'
 | top | whole IP with band_cal in d_cosim, whole search with the 8-cycle window (3.3 us) | tt | 24.3 |
 | core | the drawn core alone with the inductor, code 31 (core configuration) | 4 corners and two planted faults | 1.1 to 1.3 |
 
-The CPU minutes are each run's time in the clean-clone `.ci/run` behind the results (from its run folders; every run is one ngspice at a time). That run took 39.1 minutes of wall time and 252.2 CPU-minutes on 8 cores, against 30 minutes and 150 CPU-minutes. The sum is first 91, bands 54, b4step 39, top 24, pnoise 17 and startup 7 CPU-minutes; the core configuration, its faults and the rest take about 10. The wall time is set by top: in that run it started 10.3 minutes in, after the runs of bands, pnoise, startup, stress, tail, power and first had started, and ended at 34.6 minutes, and the core configuration followed. The overrun stands in `signoff/pending`.
+The CPU minutes are each run's time in the clean-clone `.ci/run` of commit 9cba182, behind the results (from its run folders; every run is one ngspice at a time). That run took 39.1 minutes of wall time and 252.2 CPU-minutes on 8 cores, against 30 minutes and 150 CPU-minutes. The sum is first 91, bands 54, b4step 39, top 24, pnoise 17 and startup 7 CPU-minutes; the core configuration, its faults and the rest take about 10. The wall time is set by top: in that run it started 10.3 minutes in, after the runs of bands, pnoise, startup, stress, tail, power and first had started, and ended at 34.6 minutes, and the core configuration followed. The overrun stands in `signoff/pending`.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings, and `doc/crossings.md` records what it gave.
 
