@@ -21,6 +21,10 @@ OFFSET = 100e6
 # closes 0.8 to 1.2 us after enable over the corners.
 SEARCH_START = 400e-9
 SETTLED_FROM = 1.3e-6
+# The search's first count is read from this long after its start, over
+# this many periods, in the search runs and in the power-up run alike
+COUNT_DELAY = 200e-9
+COUNT_PERIODS = 500
 
 
 def divider_top(env):
@@ -55,16 +59,17 @@ def powered_code16(env):
     # 0.1 MHz.
     body = preamble(env, "Code 16 at mid-tune after a power-up", settled=False, divider=False)
     body += fixed_code(16, 0.9)
-    first_from = SEARCH_START + 200e-9
+    first_from = SEARCH_START + COUNT_DELAY
     control = [
         "save outp outn xvco.xbias.late",
         f"tran 10p {SETTLED_FROM + 150e-9:.4g} 0 10p",
         "let vd = v(outp) - v(outn)",
-        f"meas tran first_periods trig vd val=0 rise=1 td={first_from:.4g} targ vd val=0 rise=501 td={first_from:.4g}",
+        f"meas tran first_periods trig vd val=0 rise=1 td={first_from:.4g}"
+        f" targ vd val=0 rise={COUNT_PERIODS + 1} td={first_from:.4g}",
         f"meas tran settled_periods trig vd val=0 rise=1 td={SETTLED_FROM:.4g}"
         f" targ vd val=0 rise=301 td={SETTLED_FROM:.4g}",
         f"meas tran late_level find v(xvco.xbias.late) at={SETTLED_FROM:.4g}",
-        "let f_first = 500 / first_periods",
+        f"let f_first = {COUNT_PERIODS} / first_periods",
         "let f_settled = 300 / settled_periods",
         f"let window_closed = late_level gt {0.5 * float(env['SIGNOFF_VDD']):.4g}",
         'echo "f_first = $&f_first"',
@@ -113,9 +118,9 @@ def first_decision(env, name, target, image, settled):
         "meas tran error_level find v(cal_error) at=$&read_at",
         "meas tran done_level find v(done) at=$&read_at",
         "let vd = v(outp) - v(outn)",
-        f"meas tran count_periods trig vd val=0 rise=1 td={start + 200e-9:.4g}"
-        f" targ vd val=0 rise=501 td={start + 200e-9:.4g}",
-        "let f_count = 500 / count_periods",
+        f"meas tran count_periods trig vd val=0 rise=1 td={start + COUNT_DELAY:.4g}"
+        f" targ vd val=0 rise={COUNT_PERIODS + 1} td={start + COUNT_DELAY:.4g}",
+        f"let f_count = {COUNT_PERIODS} / count_periods",
         "let kept = b4_level gt 0.8",
         "let clean = (b4_before gt 0.8) and (error_level lt 0.8) and (done_level lt 0.8)",
         f"let decide_after = decide_at - {start:.4g}",
