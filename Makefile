@@ -11,6 +11,8 @@ all: logic decks calibrate
 
 include make/logic.mk
 include make/layout.mk
+include make/plots.mk
+include make/model.mk
 
 # Regenerate the scripted decks
 decks: benches/bands.sp
@@ -25,7 +27,6 @@ calibrate: logic decks
 # Unit tests, logic testbench and sign-off of every configuration
 check: logic decks
 	$(PYTHON) -m pytest tests/
-	$(MAKE) logic-test
 	$(MAKE) pending
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \

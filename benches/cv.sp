@@ -141,5 +141,14 @@ echo "gate_swing_v = $&swing"
 echo "accumulation_onset_v = $&onset"
 echo "monotonic_margin_v = $&margin"
 echo "cv_fold_ff = $&fold"
+
+* Print the curve for the datasheet plot
+let k = 0
+while k < points
+  let tune_value = tune[k]
+  let cap_value = capacitance[k]
+  echo "cv curve vtune $&tune_value c_ff $&cap_value"
+  let k = k + 1
+end
 .endc
 .end

@@ -51,5 +51,8 @@ meas tran bias_200 find v(xvco.tail_bias) at=220n
 meas tran bias_end avg v(xvco.tail_bias) from=360n to=400n
 let bias_error = abs(bias_200 - bias_end) * 1000
 echo "tail_bias_error_mv = $&bias_error"
+
+* Save the differential voltage for the datasheet plot
+write startup.raw vdiff
 .endc
 .end

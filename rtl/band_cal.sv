@@ -48,11 +48,12 @@ module band_cal #(
     logic [2:0] start_sync;
     logic       start_rise;
 
-    always_ff @(posedge clk_ref or negedge rst_n)
-        if (!rst_n)
-            start_sync <= '0;
-        else
-            start_sync <= {start_sync[1:0], start};
+    synchronizer #(.STAGES(3)) start_flops (
+        .clk  (clk_ref),
+        .rst_n(rst_n),
+        .d    (start),
+        .q    (start_sync)
+    );
 
     assign start_rise = start_sync[1] & ~start_sync[2];
 
@@ -76,11 +77,12 @@ module band_cal #(
     logic [1:0] ack_sync;
     logic       ack;
 
-    always_ff @(posedge clk_ref or negedge rst_n)
-        if (!rst_n)
-            ack_sync <= '0;
-        else
-            ack_sync <= {ack_sync[0], gate_sync[1]};
+    synchronizer #(.STAGES(2)) ack_flops (
+        .clk  (clk_ref),
+        .rst_n(rst_n),
+        .d    (gate_sync[1]),
+        .q    (ack_sync)
+    );
 
     assign ack = ack_sync[1];
 
@@ -221,5 +223,24 @@ module band_cal #(
                     state <= IDLE;
             endcase
         end
+
+endmodule
+
+
+// Flop chain into one clock domain
+module synchronizer #(
+    parameter int STAGES = 2
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              d,
+    output logic [STAGES-1:0] q
+);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            q <= '0;
+        else
+            q <= {q[STAGES-2:0], d};
 
 endmodule

@@ -59,7 +59,7 @@ You need the tools listed under Requirements. On a fresh machine, this runs the 
 make
 ```
 
-This runs the unit tests, the logic testbench and the sign-off of every configuration in `signoff/`:
+This runs the unit tests and the sign-off of every configuration in `signoff/`, whose logic bench runs the logic's testbenches:
 
 ```
 make check
@@ -91,6 +91,8 @@ make check
 | Inductor model | `ip/inductor.spice` | a b loss |
 | Top: the analog part (`vco_analog`) and the divider (`vco`) | `ip/vco.spice` | vdd vss iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 (`vco_analog` ends in clk) |
 | Band search | `rtl/band_cal.sv` | clk_ref rst_n start div_clk window[2:0] target[9:0] band[4:0] done busy error |
+| Power-up sequencer around the band search | `rtl/vco_cal.sv` | clk_ref rst_n start div_clk window[2:0] target[9:0] en tune_hold band[4:0] done busy error |
+| Real-number model of the VCO and divider | `rtl/vco_model.sv` | band[4:0] vtune (real) en div_clk |
 
 Code 0 has every bank switch off and gives the highest frequency. Code 31 gives the lowest. Set target to floor(f x window time / 16) for a wanted frequency f, where the window is 2^(window+3) reference cycles.
 
