@@ -37,7 +37,7 @@ def main():
         # Its lines are prefixed, so that only the totals below read as figures.
         print(f"logic: {name}", flush=True)
         image = workdir / f"{name}.vvp"
-        run(["iverilog", "-g2012", "-Wall", "-s", top, *parameters, "-o", str(image),
+        run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", top, *parameters, "-o", str(image),
              *(str(ROOT / source) for source in sources)], workdir / f"{name}.compile.log")
         output = run(["vvp", "-n", str(image)], workdir / f"{name}.log")
         for line in output.splitlines():

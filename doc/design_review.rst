@@ -109,11 +109,11 @@ The landed circuit was reviewed again from its netlists, its benches and wavefor
    * - DR12
      - After enable, vgb recovered over about 1.6 us (115 kOhm with 14 pF), because the tank common mode falls from vdd to about 0.65 vdd and the coupling capacitors carry the step into vgb. The frequency at tt drifted from 2.549 GHz at 40 ns to 2.457 GHz at 680 ns.
      - For about 1 us after enable the vgb filter resistor is shorted and the tail gates are fed straight from the reference. The benches of the tank start from the enabled operating point; that start leaves tail_bias up to 7.8 mV high, because the onset of oscillation moves the tail's gate-drain charge into the 25 us filter, so the settled value of the first bench is read from a power-up after the start window closes (1.3 us).
-     - Row ``settle_error`` (first bench, every corner): the search's first count window after a power-up against the same code read after the start window, at most 1.50 MHz at ff_cold (signoff sim, extracted core), with ``op_start_offset_mhz`` from -1.7 MHz (tt) to -9.8 MHz (ss_cold) for the operating-point start. The ``settle`` bench, outside CI, read at most 0.88 MHz from 480 ns on at the five corners (schematic core).
+     - Row ``settle_error`` (first bench, every corner): the search's first count window after a power-up against the same code read after the start window, at most 1.50 MHz at ff_cold (signoff sim, extracted core), with ``op_start_offset_mhz`` from -1.7 MHz (tt) to -9.8 MHz (ss_cold) for the operating-point start. The ``settle`` bench, outside CI, read at most 0.88 MHz from 480 ns on at the five corners (schematic core). The model (``rtl/vco_model.sv``) carries the offset after en with a start-up delay and a 300 ns decay chosen to meet that settle_error, which the logic bench sees in its power-up cases.
    * - DR13
      - Setting b4 kicked tail_bias by 13.0 mV at ss_cold, and the 25 us filter held the error through the next count windows.
      - Each tail segment has a dump switch to vdd, driven by the bit's bank bias line, so an off segment keeps its drain near the tail node.
-     - Row ``b4_bias_step`` (b4step bench, every corner), read 125 ns and 4 us after the step, with ``window_error_mhz``. At tt: 0.89 and 0.63 mV, window error -0.35 MHz (schematic core).
+     - Row ``b4_bias_step`` (b4step bench, every corner), read 125 ns and 4 us after the step, with ``window_error_mhz``. At tt: 0.89 and 0.63 mV, window error -0.35 MHz (schematic core). The model carries that window error as a -0.35 MHz offset after each b4 step, decaying over 25 us.
    * - DR14
      - The static path nudged each varactor gate with 0.5 uA, which also moved vgb, so the gate sensitivities read about 1.85 times high and vgb's noise was counted about three times. The off bank units' bias resistors and the buffer's input network were left out.
      - Each slow resistor gets a series probe in the flattened netlist, and its own 4kTR reaches the phase through its own df/dV and the probe's transfer at 1 MHz. The bank bias resistors and the buffer input network are sources now.

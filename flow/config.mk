@@ -15,6 +15,12 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 # SystemVerilog front end
 export SYNTH_HDL_FRONTEND = slang
 
+# Adders through ABC
+# The platform maps adders to chains of ha and fa cells, and that carry
+# chain put the div_clk edge counter 0.08 ns over its 5.5 ns period at the
+# slow corner.
+export ADDER_MAP_FILE =
+
 # Timing corners
 # The slow corner is ss at -40 C, which is slower than ss at 100 C at 1.60 V.
 export CORNERS        = slow fast

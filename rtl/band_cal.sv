@@ -45,17 +45,14 @@ module band_cal #(
     logic                   next_known;
 
     // Start edge detect
-    logic [2:0] start_sync;
-    logic       start_rise;
+    logic start_rise;
 
-    synchronizer #(.STAGES(3)) start_flops (
+    rise_detect start_edge (
         .clk  (clk_ref),
         .rst_n(rst_n),
         .d    (start),
-        .q    (start_sync)
+        .rise (start_rise)
     );
-
-    assign start_rise = start_sync[1] & ~start_sync[2];
 
     // Gate synchronizer and edge counter
     logic [2:0] gate_sync;
@@ -242,5 +239,27 @@ module synchronizer #(
             q <= '0;
         else
             q <= {q[STAGES-2:0], d};
+
+endmodule
+
+
+// Rising edge of a level from another domain
+module rise_detect (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic d,
+    output logic rise
+);
+
+    logic [2:0] stages;
+
+    synchronizer #(.STAGES(3)) flops (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .d    (d),
+        .q    (stages)
+    );
+
+    assign rise = stages[1] & ~stages[2];
 
 endmodule

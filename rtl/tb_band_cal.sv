@@ -6,7 +6,6 @@ module tb_band_cal;
 
     parameter int SETTLE_CYCLES = 4;
 
-    localparam real REF_PERIOD_PS = 31250.0;
     localparam real TANK_L = 2.0e-9;
     localparam real CODE_STEP_C = 19.0e-15;
     localparam real CODE0_FREQ = 2.62e9;
@@ -29,8 +28,8 @@ module tb_band_cal;
     // so unknown checks use this vector instead.
     wire [7:0] outputs_now = {band, done, busy, error};
 
-    int failures = 0;
-    int unknown_outputs = 0;
+    `include "tb_common.svh"
+
 
     band_cal #(.SETTLE_CYCLES(SETTLE_CYCLES)) dut (.*);
 
@@ -48,7 +47,7 @@ module tb_band_cal;
         return 1.0 / ((2.0 * PI * CODE0_FREQ) ** 2 * TANK_L);
     endfunction
 
-    function automatic real vco_freq(input int code);
+    function automatic real code_frequency(input int code);
         if (vco_fixed > 0.0)
             return vco_fixed;
         return vco_scale / (2.0 * PI * $sqrt(TANK_L * (tank_c0() + code * vco_code_c)));
@@ -57,35 +56,10 @@ module tb_band_cal;
     initial
         forever begin
             if (vco_run)
-                #(8.0e12 / vco_freq(band)) div_clk = ~div_clk;
+                #(8.0e12 / code_frequency(band)) div_clk = ~div_clk;
             else
                 @(posedge vco_run);
         end
-
-    // Window helpers
-    function automatic int clamp_window(input int code);
-        return (code > 4) ? 4 : code;
-    endfunction
-
-    function automatic real window_time(input int code);
-        return (8 << clamp_window(code)) * REF_PERIOD_PS * 1.0e-12;
-    endfunction
-
-    function automatic int target_for(input real freq, input int code);
-        real counts;
-        counts = $floor(freq * window_time(code) / 16.0);
-        return (counts > 1023.0) ? 1023 : $rtoi(counts);
-    endfunction
-
-    function automatic real ideal_count(input int code, input int window_code);
-        return vco_freq(code) / 16.0 * window_time(window_code);
-    endfunction
-
-    function automatic real count_distance(input int code, input int window_code, input int goal);
-        real difference;
-        difference = ideal_count(code, window_code) - goal;
-        return (difference < 0.0) ? -difference : difference;
-    endfunction
 
     // Gate and settle monitor
     int   cycles_since_band = 0;
@@ -141,9 +115,7 @@ module tb_band_cal;
         window = 3'(window_code);
         target = 10'(goal);
         clear_monitor();
-        @(negedge clk_ref) start = 1'b1;
-        repeat (2) @(negedge clk_ref);
-        start = 1'b0;
+        pulse_start();
 
         search_cycles = 2;
         search_finished = 1'b0;
@@ -155,12 +127,6 @@ module tb_band_cal;
                 break;
             end
         end
-    endtask
-
-    task automatic report(input string name, input bit passed, input string detail);
-        if (!passed)
-            failures++;
-        $display("%-34s %s  %s", name, passed ? "pass" : "FAIL", detail);
     endtask
 
     // Check a search expected to land on the nearest band
@@ -176,10 +142,7 @@ module tb_band_cal;
         goal = target_for(freq, window_code);
         run_search(window_code, goal);
 
-        best = 0;
-        for (int code = 1; code < 32; code++)
-            if (count_distance(code, window_code, goal) < count_distance(best, window_code, goal))
-                best = code;
+        best = nearest_band(window_code, goal);
         chosen = count_distance(band, window_code, goal);
 
         passed = search_finished && !error && !$isunknown(band);
@@ -207,15 +170,9 @@ module tb_band_cal;
     // Count unknown output bits
     task automatic sample_outputs(input string when);
         int unknown;
-        unknown = 0;
-        for (int bit_index = 0; bit_index < 8; bit_index++)
-            if ($isunknown(outputs_now[bit_index]))
-                unknown++;
-        unknown_outputs += unknown;
+        count_unknown(unknown);
         $display("reset check %-28s band %b done %b busy %b error %b  unknown %0d",
                  when, band, done, busy, error, unknown);
-        if (outputs_now !== '0)
-            report({"reset values ", when}, 1'b0, "outputs not at reset value");
     endtask
 
     initial begin
@@ -224,11 +181,7 @@ module tb_band_cal;
         // Reset with div_clk stopped and inputs unknown
         // Assert reset as an event after time zero, because a variable
         // initialised to 0 gives no negedge and leaves the flops unknown.
-        #1 rst_n = 1'b0;
-        #1000;
-        sample_outputs("during reset");
-        repeat (3) @(negedge clk_ref);
-        sample_outputs("after 3 reference cycles");
+        #1 hold_reset("during reset", 3);
         rst_n = 1'b1;
         repeat (10) @(negedge clk_ref);
         sample_outputs("10 cycles after release");
@@ -252,7 +205,7 @@ module tb_band_cal;
         // 16 counts 600.00, 600.50 or 600.99 in the window.
         foreach (count_fractions[index]) begin
             vco_scale = 1.0;
-            vco_scale = (600.0 + count_fractions[index]) * 16.0 / window_time(4) / vco_freq(16);
+            vco_scale = (600.0 + count_fractions[index]) * 16.0 / window_time(4) / code_frequency(16);
             check_nearest($sformatf("window 4, code 16 at %0.2f counts", 600.0 + count_fractions[index]),
                           600.25 * 16.0 / window_time(4), 4);
         end
@@ -309,17 +262,11 @@ module tb_band_cal;
         // Reset during a search with div_clk stopped
         window = 3'd4;
         target = 10'(target_for(2.440e9, 4));
-        @(negedge clk_ref) start = 1'b1;
-        repeat (2) @(negedge clk_ref);
-        start = 1'b0;
+        pulse_start();
         wait (dut.gate);
         repeat (10) @(negedge clk_ref);
         vco_run = 1'b0;
-        #7000 rst_n = 1'b0;
-        #1000;
-        sample_outputs("mid-search reset");
-        repeat (5) @(negedge clk_ref);
-        sample_outputs("5 cycles into reset");
+        #7000 hold_reset("mid-search reset", 5);
         rst_n = 1'b1;
         repeat (5) @(negedge clk_ref);
         sample_outputs("5 cycles after release");

@@ -6,7 +6,6 @@ module tb_vco_cal;
 
     parameter int BIAS_CYCLES = 48;
 
-    localparam real REF_PERIOD_PS = 31250.0;
     localparam real MID_TUNE = 0.9;
     localparam real LOOP_TUNE = 1.3;
     localparam int TIMEOUT_CYCLES = 8000;
@@ -28,8 +27,14 @@ module tb_vco_cal;
     // so unknown checks use this vector instead.
     wire [9:0] outputs_now = {en, tune_hold, band, done, busy, error};
 
-    int failures = 0;
-    int unknown_outputs = 0;
+    // Band map of the model at mid-tune
+    real band_freq[32];
+
+    function automatic real code_frequency(input int code);
+        return band_freq[code];
+    endfunction
+
+    `include "tb_common.svh"
 
     // VCO model and its drive
     // The tune follows tune_hold as a loop filter would: mid-rail while it
@@ -57,8 +62,6 @@ module tb_vco_cal;
     always #(REF_PERIOD_PS / 2.0) clk_ref = ~clk_ref;
 
     // Model's band map at mid-tune
-    real band_freq[32];
-
     task automatic probe_bands();
         realtime first_edge;
         probing = 1'b1;
@@ -73,36 +76,6 @@ module tb_vco_cal;
         $display("model band map at %0.2f V: code 0 %0.4f GHz, code 16 %0.4f GHz, code 31 %0.4f GHz",
                  MID_TUNE, band_freq[0] / 1.0e9, band_freq[16] / 1.0e9, band_freq[31] / 1.0e9);
     endtask
-
-    // Window helpers
-    function automatic int clamp_window(input int code);
-        return (code > 4) ? 4 : code;
-    endfunction
-
-    function automatic real window_time(input int code);
-        return (8 << clamp_window(code)) * REF_PERIOD_PS * 1.0e-12;
-    endfunction
-
-    function automatic int target_for(input real freq, input int code);
-        real counts;
-        counts = $floor(freq * window_time(code) / 16.0);
-        return (counts > 1023.0) ? 1023 : $rtoi(counts);
-    endfunction
-
-    function automatic real count_distance(input int code, input int window_code, input int goal);
-        real difference;
-        difference = band_freq[code] / 16.0 * window_time(window_code) - goal;
-        return (difference < 0.0) ? -difference : difference;
-    endfunction
-
-    function automatic int nearest_band(input int window_code, input int goal);
-        int best;
-        best = 0;
-        for (int code = 1; code < 32; code++)
-            if (count_distance(code, window_code, goal) < count_distance(best, window_code, goal))
-                best = code;
-        return best;
-    endfunction
 
     // Sequence monitor
     // Tune held through every count window, and the first window only
@@ -168,16 +141,8 @@ module tb_vco_cal;
         window = 3'(window_code);
         target = 10'(goal);
         clear_monitor();
-        @(negedge clk_ref) start = 1'b1;
-        repeat (2) @(negedge clk_ref);
-        start = 1'b0;
+        pulse_start();
         wait_done();
-    endtask
-
-    task automatic report(input string name, input bit passed, input string detail);
-        if (!passed)
-            failures++;
-        $display("%-36s %s  %s", name, passed ? "pass" : "FAIL", detail);
     endtask
 
     // Check a finished sequence against the band map
@@ -217,15 +182,9 @@ module tb_vco_cal;
     // Count unknown output bits
     task automatic sample_outputs(input string when);
         int unknown;
-        unknown = 0;
-        for (int bit_index = 0; bit_index < 10; bit_index++)
-            if ($isunknown(outputs_now[bit_index]))
-                unknown++;
-        unknown_outputs += unknown;
+        count_unknown(unknown);
         $display("reset check %-28s en %b hold %b band %b done %b busy %b error %b  unknown %0d",
                  when, en, tune_hold, band, done, busy, error, unknown);
-        if (outputs_now !== '0)
-            report({"reset values ", when}, 1'b0, "outputs not at reset value");
     endtask
 
     initial begin
@@ -234,11 +193,7 @@ module tb_vco_cal;
         // Reset with the VCO off and inputs unknown
         // Assert reset as an event after time zero, because a variable
         // initialised to 0 gives no negedge and leaves the flops unknown.
-        #1 rst_n = 1'b0;
-        #1000;
-        sample_outputs("during reset");
-        repeat (3) @(negedge clk_ref);
-        sample_outputs("after 3 reference cycles");
+        #1 hold_reset("during reset", 3);
 
         // Band map of the model
         probe_bands();
@@ -300,13 +255,9 @@ module tb_vco_cal;
             window = 3'd4;
             target = 10'(goal);
             clear_monitor();
-            @(negedge clk_ref) start = 1'b1;
-            repeat (2) @(negedge clk_ref);
-            start = 1'b0;
+            pulse_start();
             wait (dut.search.gate);
-            @(negedge clk_ref) start = 1'b1;
-            repeat (2) @(negedge clk_ref);
-            start = 1'b0;
+            pulse_start();
             wait_done();
             repeat (3 * BIAS_CYCLES) @(negedge clk_ref);
             passed = done && !busy;
@@ -318,15 +269,9 @@ module tb_vco_cal;
         window = 3'd4;
         target = 10'(target_for(2.480e9, 4));
         clear_monitor();
-        @(negedge clk_ref) start = 1'b1;
-        repeat (2) @(negedge clk_ref);
-        start = 1'b0;
+        pulse_start();
         wait (windows == 3);
-        #7000 rst_n = 1'b0;
-        #1000;
-        sample_outputs("mid-search reset");
-        repeat (5) @(negedge clk_ref);
-        sample_outputs("5 cycles into reset");
+        #7000 hold_reset("mid-search reset", 5);
         clear_monitor();
         rst_n = 1'b1;
         wait_done();

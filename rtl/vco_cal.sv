@@ -37,17 +37,14 @@ module vco_cal #(
     logic                  search_error;
 
     // Start request
-    logic [2:0] start_sync;
-    logic       start_rise;
+    logic start_rise;
 
-    synchronizer #(.STAGES(3)) start_flops (
+    rise_detect start_edge (
         .clk  (clk_ref),
         .rst_n(rst_n),
         .d    (start),
-        .q    (start_sync)
+        .rise (start_rise)
     );
-
-    assign start_rise = start_sync[1] & ~start_sync[2];
 
     // Band search
     band_cal #(.SETTLE_CYCLES(SETTLE_CYCLES)) search (

@@ -42,10 +42,17 @@ The core (pair, tail with its segments and dump switches, bank and fixed capacit
 | vdd minus vgb | at least 0.2 V | 0.164 V, missed | ss_cold_lowcap | schematic |
 | tail_bias step when b4 is set, 125 ns and 4 us after | at most 10 mV | 1.04 mV | ss_hot | extracted core |
 | Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core (core configuration) |
+| Model frequency against the transistors at mid-tune, every code | at most 0.5% | 0.137% | ss_cold | model against extracted core |
+| Band search on the model, 128-cycle window, 2.402, 2.440 and 2.480 GHz | at most 1 code | 1 code | ss_cold, ss_hot | model |
+| Logic testbench failures around the model | 0 | 0 | | RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
+| Routing violations after the stock OpenROAD flow | 0 | 0 | | routed logic, sky130_fd_sc_hd |
+| Worst slack at the slow corner, 5% derate | at least 0 ns | 0.491 ns (hold) | ss, -40 C, 1.60 V | routed logic |
+| Worst slack at the fast corner, 5% derate | at least 0 ns | 0.157 ns (hold) | ff, -40 C, 1.95 V | routed logic |
 
 The bands bench reads every frequency 0.12 to 0.17% low from its 10 ps step cap, and, from its start at the enabled operating point, as the first bench's op_start_offset_mhz shows at code 16: 1.7 to 2.2 MHz low at tt, ss_hot and ff_cold, 9.8 MHz at ss_cold and 11.1 MHz at ss_cold_lowcap. Both are optimistic for the lowest frequency and pessimistic for the highest; the lowest frequency at ss_cold_lowcap would still sit near 2.31 GHz, 50 MHz inside its limit. The overlaps are differences of neighbouring codes in one run, which both offsets leave within a fraction of a MHz.
 
-The core configuration passes DRC (KLayout's deck and Magic's rules) and LVS, and its layout is 230 by 274 um. Its extracted wiring holds 3.25 pF in all (figure vco_core.wiring_fF), about 0.4 pF on each tank side. Before the fixed MIMs were made smaller to make up for it, extraction moved code 31 at tt from 2.263 to 2.158 GHz (a plain ngspice run of the core bench). The real-number model, the logic bench and the OpenROAD flow are not built yet, so their rows are not measured. Every row that is missed or not measured stands in `signoff/pending` with its reason.
+The core configuration passes DRC (KLayout's deck and Magic's rules) and LVS, and its layout is 230 by 274 um. Its extracted wiring holds 3.25 pF in all (figure vco_core.wiring_fF), about 0.4 pF on each tank side. Before the fixed MIMs were made smaller to make up for it, extraction moved code 31 at tt from 2.263 to 2.158 GHz (a plain ngspice run of the core bench). Every row that is missed stands in `signoff/pending` with its reason.
 
 ![Layout of the core](doc/layout.png)
 
@@ -96,13 +103,17 @@ make check
 
 Code 0 has every bank switch off and gives the highest frequency. Code 31 gives the lowest. Set target to floor(f x window time / 16) for a wanted frequency f, where the window is 2^(window+3) reference cycles.
 
+`vco_cal` is the logic you connect: after reset it asserts en and tune_hold, waits BIAS_CYCLES reference cycles (48 by default) for the bias, runs the band search, and then releases tune_hold and asserts done, with error set on a count of zero or a saturated count. A rising edge on start repeats it. `doc/datasheet.md` gives the pins, the calibration timing and the results for a designer who integrates the IP.
+
+The model computes the tank frequency as sqrt(1/(LC) - (R/L)^2) / 2 pi with C = C0 + the sum of b_k C_k + a tanh C(V) of vtune. The series term R is fitted on code 31, because the bits measured alone add up to a code 31 that reads 0.16 to 0.7% high without it. It adds a per-code amplitude, a per-cycle jitter from the phase-noise estimate, a start-up delay and a decaying offset after en rises, and a decaying offset after a code change. No run measures the decay after en on its own, so its 300 ns time constant is chosen to leave 1.50 MHz 600 ns after en, the first bench's settle_error at ff_cold. The model bench fits these at each corner from runs of the whole analog IP and checks the model against a separate run of every code. `make model-sim` runs that bench at its four corners, and `make model-records` then runs the search at every BLE channel and with the tune at 0.6 and 1.2 V, into `doc/records/`. The flow bench runs the stock OpenROAD flow on `vco_cal` for sky130_fd_sc_hd from `flow/`, and times the routed logic at the slow and fast library corners with a 5% derate. The count that band_cal reads across the clock domains without a synchronizer is a written exception in `flow/constraint.sdc`.
+
 ## Benches and cost
 
 The start-up bench and the search runs enable the VCO during the run, as a user's power-up does; the searches start 400 ns after enable. The other benches start from the enabled operating point with a strong kick that brings the tank near full amplitude within 20 ns. That start is not settled for the slow bias nodes: at the onset of oscillation the tail's gate-drain charge moves, and the 25 us tail filter holds the shift (7.8 mV on tail_bias and 13 mV on vgb at ss_cold_lowcap, where code 16 then reads 10 MHz low). After a power-up the start window takes that shift up on the reference. The first bench prints, as op_start_offset_mhz, how far the operating-point start reads from the settled power-up at each corner, and takes its settled value from the power-up. The benches that read nothing behind the buffer (bands, b4step, startup, tail, pnoise) load the buffer with the divider's clock load, `benches/divider_load.spice`, in place of the divider: at tt the bands bench read every code within 0.13 MHz of the whole divider at about six tenths of the CPU time. Benches use a 5 ps step cap where a frequency is read to the MHz, 10 ps where the band search runs with the logic, and 20 ps for the 4 us read of the b4step bench. `.ci/run` prints the whole run's wall and CPU time at its end.
 
 | Bench | What it runs | Runs in CI | CPU minutes per run |
 |---|---|---|---|
-| bands | two tune passes (0.3 and 1.5 V) from the operating point, each stepping all 32 codes, 10 ps step cap, divider's clock load | 5 corners and 8 mismatch samples at tt | 3.8 to 4.7 |
+| bands | two tune passes (0.3 and 1.5 V) from the operating point, each stepping all 32 codes in Gray order, 10 ps step cap, divider's clock load | 5 corners and 8 mismatch samples at tt | 3.8 to 4.7 |
 | startup | code 31 at vtune 0.3 V, enable after a settled bias, divider's clock load | 4 corners | 1.8 to 1.9 |
 | stress | codes 0, 15, 16 and 31 at vtune 0.3 and 1.5 V, every terminal pair, whole IP, with the worst pair also split into steady oscillation, bank-code changes, and buffer and divider | ff_cold | 2.0 |
 | tail | tail Vds against a replica's Vdsat, codes 0, 15, 16 and 31, divider's clock load | ss_cold | 0.7 |
@@ -115,6 +126,9 @@ The start-up bench and the search runs enable the VCO during the run, as a user'
 | first | divider at the top of the band, code 16 after a power-up (1.45 us) and from the operating point, then two searches with the divider and the logic up to the first decision (1.0 and 0.66 us) | 5 corners | 15.8 to 21.6 |
 | top | whole IP with band_cal in d_cosim, whole search with the 8-cycle window (3.3 us) | tt | 24.3 |
 | core | the drawn core alone with the inductor, code 31 (core configuration) | 4 corners and two planted faults | 1.1 to 1.3 |
+| model | a fit run (each bit alone, tune sweeps at codes 0 and 31) and a check run (every code at mid-tune in Gray order) side by side, then the search on the model in Icarus | 4 corners and the MSB fault | 3.9 to 4.6 |
+| logic | the sequencer's and band search's testbenches in Icarus | once | 0.5 |
+| flow | the stock OpenROAD flow on vco_cal and timing at the slow and fast corners | once | 5.7 |
 
 The CPU minutes are each run's time in the clean-clone `.ci/run` of commit 9cba182, behind the results (from its run folders; every run is one ngspice at a time). That run took 39.1 minutes of wall time and 252.2 CPU-minutes on 8 cores, against 30 minutes and 150 CPU-minutes. The sum is first 91, bands 54, b4step 39, top 24, pnoise 17 and startup 7 CPU-minutes; the core configuration, its faults and the rest take about 10. The wall time is set by top: in that run it started 10.3 minutes in, after the runs of bands, pnoise, startup, stress, tail, power and first had started, and ended at 34.6 minutes, and the core configuration followed. The overrun stands in `signoff/pending`.
 

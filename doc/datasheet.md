@@ -110,13 +110,13 @@ The figures below come from `signoff run` in the clean-clone CI run of commit 9c
 | vdd minus vgb (project's own) | at least 0.2 V | 0.164 V, missed | ss_cold_lowcap | schematic | CI run |
 | tail_bias step when b4 is set (project's own) | at most 10 mV | 1.04 mV | ss_hot | extracted core | CI run |
 | Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core | CI run, core configuration |
-| Model search, worst code error at 2.402, 2.440 and 2.480 GHz | at most 1 code | not measured yet | | model | not run |
-| Model frequency against the transistors, every code | at most 0.5% | not measured yet | | model | not run |
-| Logic bench failures around the model | 0 | not measured yet | | RTL in Icarus | not run |
-| Unknown outputs after reset | 0 | not measured yet | | RTL in Icarus | not run |
-| Routing violations after the OpenROAD flow | 0 | not measured yet | | routed netlist | not run |
-| Worst slack, slow corner, 5% derate | at least 0 ns | not measured yet | | routed netlist | not run |
-| Worst slack, fast corner, 5% derate | at least 0 ns | not measured yet | | routed netlist | not run |
+| Model search, worst code error at 2.402, 2.440 and 2.480 GHz | at most 1 code | 1 code | ss_cold, ss_hot | model | signoff sim model |
+| Model frequency against the transistors, every code | at most 0.5% | 0.137% | ss_cold | model against extracted core | signoff sim model |
+| Logic bench failures around the model | 0 | 0 | | RTL in Icarus | signoff sim logic |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus | signoff sim logic |
+| Routing violations after the OpenROAD flow | 0 | 0 | | routed netlist | signoff sim flow |
+| Worst slack, slow corner, 5% derate | at least 0 ns | 0.491 ns (hold) | ss, -40 C, 1.60 V | routed netlist | signoff sim flow |
+| Worst slack, fast corner, 5% derate | at least 0 ns | 0.157 ns (hold) | ff, -40 C, 1.95 V | routed netlist | signoff sim flow |
 
 The bands bench steps its transient at up to 10 ps, which reads every frequency 0.12 to 0.17% low, and starts from the enabled operating point, which reads 1.7 to 11.1 MHz low against a settled power-up. Both make the lowest frequency look better and the highest look worse than they are. The bottom of the band at ss_cold_lowcap would still sit near 2.31 GHz, inside its limit.
 
@@ -128,7 +128,6 @@ These items are not met or not built yet. Each is listed in the project's pendin
 - Varactor bias headroom. At the slow, cold corners vgb sits 0.164 V below the 1.62 V supply, short of the 0.2 V that the project asks for. The replica's current source still keeps 89 mV over its Vdsat.
 - Varactor C(V) at the top of the tune range. The varactor starts to accumulate at vtune 1.22 to 1.29 V at every corner, so its capacitance stops falling there and rises again above it (see the C(V) plot). The tuning gain between about 1.2 and 1.5 V has not been measured, so your PLL should not rely on it. A change of the varactor's structure is needed to mend it.
 - Phase noise stretch. The estimate at tt is -115.9 dBc/Hz against the stretch goal of -118 dBc/Hz. The tail mirror device is the largest single source (see the noise plot).
-- Not built yet. The real-number model and its bench, the logic bench around the model, a planted logic fault, and the OpenROAD flow for the calibration logic. Their rows above are not measured.
 - CI time. The full sign-off takes 39.1 minutes of wall time and 252.2 CPU-minutes on 8 cores, against a budget of 30 minutes and 150 CPU-minutes.
 
 ## Plots

@@ -102,3 +102,11 @@ A bands pass with 12 ns per code, 6 ns of it settling, read up to 4 MHz off the 
 ## The operating-point start left the tail bias off its settled value
 
 The settle_error row read 12.4 MHz at ss_cold_lowcap against a reference run that started from the enabled operating point with a strong kick. That start is not settled for the slow bias nodes. At the operating point the tank does not oscillate and the tail sits in triode; at the onset of oscillation the tail's gate-drain charge moves, and the 25 us tail filter holds the shift. In a scratch run at ss_cold_lowcap (code 16, vtune 0.9 V, extracted core, the divider's clock load in place of the divider, 10 ps step) tail_bias rose 7.8 mV and vgb 13 mV above their operating-point values within 25 ns, with a 1 uA kick as with a 2 mA one, and the frequency read 2.4857 GHz. After a power-up, where the start window holds the tail gates on the reference through the onset, tail_bias stays within 0.5 mV of the reference and the frequency reads 2.4961 GHz after the start window closes. The search's own first window after a power-up was never 12 MHz off; the reference was 10 MHz low. The first bench now takes the settled value from a power-up run read after the start window (1.3 us), and prints, as op_start_offset_mhz, how far the operating-point start reads from it at each corner. The benches of the tank (bands, b4step, tail, stress, power, pnoise) still start from the operating point. Their frequencies read 1.7 to 11.1 MHz low against the settled power-up (op_start_offset_mhz in the clean-clone CI run), which the band rows' margins of 50 MHz hold, and their tail gates sit up to 7.8 mV above the settled value, so the tail margin, stress and power figures are read at that slightly higher tail current.
+
+## Codes after a step of many bank units read high
+
+The bands bench stepped the codes in binary order with 20 ns per code, so code 16 followed a step of every bit. At ss_hot code 16 then read 9.0 MHz high at vtune 0.3 V, which showed 28.0 MHz of overlap below it and 9.6 MHz above it, and the least overlap of the band was that 9.6 MHz (clean-clone CI run of commit 9cba182, extracted core). After a step of many units the bank plates and the tail segments settle for tens of nanoseconds. The model bench found the same while its check run was in binary order, when the model missed the codes above 16 by up to 0.35% at ss_hot. Both benches now step the codes in Gray order, one bit at a time, and give a step of b3 or b4 a 40 ns slot. At ss_hot the bands bench then read every overlap between 13.1 and 23.6 MHz, with the least at the bottom of the band (signoff sim bands at ss_hot, extracted core), for about 9% more simulated time.
+
+## Edge counter over its period at the slow corner
+
+The flow's slow corner timed the div_clk edge counter 0.08 ns over its 5.5 ns period once the start synchronizers were merged into one module (signoff sim flow). The platform maps adders to a ripple chain of ha and fa cells, and the counter's carry ran through nine of them into its saturation test. The flow now leaves adders to ABC by clearing ADDER_MAP_FILE, and the slow corner then read 0.546 ns of setup slack and 0.491 ns of hold slack (signoff sim flow).
