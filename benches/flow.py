@@ -142,9 +142,11 @@ def main():
         raise FlowError("openroad or yosys is not on the path")
 
     # Start from an empty work folder
+    # signoff run puts the run folder under build/, which holds no sources
     work = signoff_dir.resolve() / "orfs"
-    if work.is_relative_to(ROOT) or work.is_relative_to(flow_home.resolve()):
-        raise FlowError(f"work folder {work} lies inside the project or the flow")
+    inside_sources = work.is_relative_to(ROOT) and not work.is_relative_to(ROOT / "build")
+    if inside_sources or work.is_relative_to(flow_home.resolve()):
+        raise FlowError(f"work folder {work} lies among the project's sources or inside the flow")
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 

@@ -110,3 +110,7 @@ The bands bench stepped the codes in binary order with 20 ns per code, so code 1
 ## Edge counter over its period at the slow corner
 
 The flow's slow corner timed the div_clk edge counter 0.08 ns over its 5.5 ns period once the start synchronizers were merged into one module (signoff sim flow). The platform maps adders to a ripple chain of ha and fa cells, and the counter's carry ran through nine of them into its saturation test. The flow now leaves adders to ABC by clearing ADDER_MAP_FILE, and the slow corner then read 0.546 ns of setup slack and 0.491 ns of hold slack (signoff sim flow).
+
+## Flow bench refused its own run folder
+
+The flow bench refused any work folder inside the project, to keep the flow's output out of the sources. signoff run puts each run folder under build/, so in the first clean-clone CI run the three flow rows gave no value. The bench now refuses only folders among the sources or inside the flow's installation, and runs under build/ (signoff sim flow into build/signoff, the same figures as before).
