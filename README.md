@@ -14,7 +14,7 @@ gasket-lc is a self-calibrating 2.4 GHz LC VCO for a Bluetooth Low Energy synthe
 
 ## Results
 
-The core (pair, tail with its segments and dump switches, bank and fixed capacitors) is drawn in Magic from the kit's device generators by `layout/vco_core.tcl` and passes DRC and LVS. Every whole-circuit row below simulates its extracted netlist, with capacitance only and its parallel fingers merged by `scripts/merge_fingers.py`. The varactor, bias, buffer and divider are still schematics with estimated wire loads. The figures come from `signoff run` in one `.ci/run` in a clean clone of commit 9cba182 (the run behind `make check`); the split of the stress figure by cause, in `signoff/pending`, comes from `signoff sim stress` at ff_cold on a later commit. Each row is judged at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high res and cap), ss_hot (1.62 V, 85 C, high res and cap), ff_cold (1.98 V, -40 C, low res and cap) and ss_cold_lowcap (1.62 V, -40 C, low res and cap). The worst corner is given. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+The core (pair, tail with its segments and dump switches, bank and fixed capacitors) is drawn in Magic from the kit's device generators by `layout/vco_core.tcl` and passes DRC and LVS. Every whole-circuit row below simulates its extracted netlist, with capacitance only and its parallel fingers merged by `scripts/merge_fingers.py`. The varactor, bias, buffer and divider are still schematics with estimated wire loads. The figures come from `signoff run` in one `.ci/run` in a clean clone of commit d76df75 (the run behind `make check`), whose stress bench also printed the split of the stress figure by cause that `signoff/pending` gives. Each row is judged at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high res and cap), ss_hot (1.62 V, 85 C, high res and cap), ff_cold (1.98 V, -40 C, low res and cap) and ss_cold_lowcap (1.62 V, -40 C, low res and cap). The worst corner is given. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst figure | At | From |
 |---|---|---|---|---|
@@ -22,8 +22,8 @@ The core (pair, tail with its segments and dump switches, bank and fixed capacit
 | Phase noise at typical (stretch) | at most -118 dBc/Hz | -115.9 dBc/Hz, missed | tt | extracted core |
 | Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2968 GHz | ss_cold_lowcap | extracted core |
 | Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5678 GHz | ss_hot | extracted core |
-| Least overlap of adjacent bands | at least 0 MHz | 9.62 MHz | ss_hot | extracted core |
-| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.105 | tt, sample 2 | extracted core with mismatch |
+| Least overlap of adjacent bands | at least 0 MHz | 13.06 MHz | ss_hot | extracted core |
+| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.395 | tt, sample 2 | extracted core with mismatch |
 | Differential peak amplitude, code 31 | at least 0.8 V | 0.901 V | ss_hot | extracted core |
 | Start-up to 90% of final amplitude | at most 200 ns | 70.4 ns | ss_hot | extracted core |
 | Largest voltage across any device's terminals | at most 1.98 V | 2.43 V, missed | ff_cold | extracted core |
@@ -43,7 +43,7 @@ The core (pair, tail with its segments and dump switches, bank and fixed capacit
 | tail_bias step when b4 is set, 125 ns and 4 us after | at most 10 mV | 1.04 mV | ss_hot | extracted core |
 | Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core (core configuration) |
 | Model frequency against the transistors at mid-tune, every code | at most 0.5% | 0.137% | ss_cold | model against extracted core |
-| Band search on the model, 128-cycle window, 2.402, 2.440 and 2.480 GHz | at most 1 code | 1 code | ss_cold, ss_hot | model |
+| Band search on the model, 128-cycle window, 2.402, 2.440 and 2.480 GHz | at most 1 code | 1 code | ss_cold | model |
 | Logic testbench failures around the model | 0 | 0 | | RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus |
 | Routing violations after the stock OpenROAD flow | 0 | 0 | | routed logic, sky130_fd_sc_hd |
@@ -130,7 +130,7 @@ The start-up bench and the search runs enable the VCO during the run, as a user'
 | logic | the sequencer's and band search's testbenches in Icarus | once | 0.5 |
 | flow | the stock OpenROAD flow on vco_cal and timing at the slow and fast corners | once | 5.7 |
 
-The CPU minutes are each run's time in the clean-clone `.ci/run` of commit 9cba182, behind the results (from its run folders; every run is one ngspice at a time). That run took 39.1 minutes of wall time and 252.2 CPU-minutes on 8 cores, against 30 minutes and 150 CPU-minutes. The sum is first 91, bands 54, b4step 39, top 24, pnoise 17 and startup 7 CPU-minutes; the core configuration, its faults and the rest take about 10. The wall time is set by top: in that run it started 10.3 minutes in, after the runs of bands, pnoise, startup, stress, tail, power and first had started, and ended at 34.6 minutes, and the core configuration followed. The overrun stands in `signoff/pending`.
+The CPU minutes of the older benches are each run's time in the clean-clone `.ci/run` of commit 9cba182 (from its run folders; every run is one ngspice at a time), where the sum was first 91, bands 54, b4step 39, top 24, pnoise 17 and startup 7 CPU-minutes, and the core configuration, its faults and the rest about 10. The model, logic and flow rows are from `signoff sim` runs of each bench. The clean-clone `.ci/run` of commit d76df75, behind the results, took 40.2 minutes of wall time and 246.4 CPU-minutes on 8 cores, against 30 minutes and 150 CPU-minutes. The model bench and its MSB fault added about 34 CPU-minutes and the flow about 6. In the 9cba182 run the wall time was set by top, which started 10.3 minutes in and ended at 34.6 minutes, and the core configuration followed. The overrun stands in `signoff/pending`.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings, and `doc/crossings.md` records what it gave.
 

@@ -82,7 +82,7 @@ The search times are the reference cycles from start to done in the band search 
 
 ## Performance
 
-The figures below come from `signoff run` in the clean-clone CI run of commit 9cba182, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, with the varactor, bias, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+The figures below come from `signoff run` in the clean-clone CI run of commit d76df75, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, with the varactor, bias, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | Worst figure | At | Netlist | Run |
 |---|---|---|---|---|---|
@@ -90,8 +90,8 @@ The figures below come from `signoff run` in the clean-clone CI run of commit 9c
 | Phase noise at tt (stretch) | at most -118 dBc/Hz | -115.9 dBc/Hz, missed | tt | extracted core | CI run |
 | Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2968 GHz | ss_cold_lowcap | extracted core | CI run |
 | Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5678 GHz | ss_hot | extracted core | CI run |
-| Least overlap of adjacent bands | at least 0 MHz | 9.62 MHz | ss_hot | extracted core | CI run |
-| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.105 | tt, sample 2 | extracted core with mismatch | CI run |
+| Least overlap of adjacent bands | at least 0 MHz | 13.06 MHz | ss_hot | extracted core | CI run |
+| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.395 | tt, sample 2 | extracted core with mismatch | CI run |
 | Differential peak amplitude, code 31 | at least 0.8 V | 0.901 V | ss_hot | extracted core | CI run |
 | Start-up to 90% of final amplitude | at most 200 ns | 70.4 ns | ss_hot | extracted core | CI run |
 | Largest voltage across any device's terminals | at most 1.98 V | 2.43 V, missed | ff_cold | extracted core | CI run |
@@ -110,13 +110,13 @@ The figures below come from `signoff run` in the clean-clone CI run of commit 9c
 | vdd minus vgb (project's own) | at least 0.2 V | 0.164 V, missed | ss_cold_lowcap | schematic | CI run |
 | tail_bias step when b4 is set (project's own) | at most 10 mV | 1.04 mV | ss_hot | extracted core | CI run |
 | Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core | CI run, core configuration |
-| Model search, worst code error at 2.402, 2.440 and 2.480 GHz | at most 1 code | 1 code | ss_cold, ss_hot | model | signoff sim model |
-| Model frequency against the transistors, every code | at most 0.5% | 0.137% | ss_cold | model against extracted core | signoff sim model |
-| Logic bench failures around the model | 0 | 0 | | RTL in Icarus | signoff sim logic |
-| Unknown outputs after reset | 0 | 0 | | RTL in Icarus | signoff sim logic |
-| Routing violations after the OpenROAD flow | 0 | 0 | | routed netlist | signoff sim flow |
-| Worst slack, slow corner, 5% derate | at least 0 ns | 0.491 ns (hold) | ss, -40 C, 1.60 V | routed netlist | signoff sim flow |
-| Worst slack, fast corner, 5% derate | at least 0 ns | 0.157 ns (hold) | ff, -40 C, 1.95 V | routed netlist | signoff sim flow |
+| Model search, worst code error at 2.402, 2.440 and 2.480 GHz | at most 1 code | 1 code | ss_cold | model | CI run |
+| Model frequency against the transistors, every code | at most 0.5% | 0.137% | ss_cold | model against extracted core | CI run |
+| Logic bench failures around the model | 0 | 0 | | RTL in Icarus | CI run |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus | CI run |
+| Routing violations after the OpenROAD flow | 0 | 0 | | routed netlist | CI run |
+| Worst slack, slow corner, 5% derate | at least 0 ns | 0.491 ns (hold) | ss, -40 C, 1.60 V | routed netlist | CI run |
+| Worst slack, fast corner, 5% derate | at least 0 ns | 0.157 ns (hold) | ff, -40 C, 1.95 V | routed netlist | CI run |
 
 The bands bench steps its transient at up to 10 ps, which reads every frequency 0.12 to 0.17% low, and starts from the enabled operating point, which reads 1.7 to 11.1 MHz low against a settled power-up. Both make the lowest frequency look better and the highest look worse than they are. The bottom of the band at ss_cold_lowcap would still sit near 2.31 GHz, inside its limit.
 
@@ -124,17 +124,17 @@ The bands bench steps its transient at up to 10 ps, which reads every frequency 
 
 These items are not met or not built yet. Each is listed in the project's pending list with its best figure.
 
-- Device stress. At ff_cold some devices see up to 2.43 V against the specification's 1.98 V limit. In steady oscillation the tank devices stay within 1.973 V. The excess comes from bank-code changes, where a bank bias line on the drawn core is coupled to the b4 line and swings to -0.45 V, which puts 2.43 V across a bank select pfet, and from the divider and buffer, whose clock edges overshoot the rails (2.29 V). This split comes from `signoff sim stress` at ff_cold on the extracted core, on a commit later than the CI run. This is the third attempt at this row, and the layout's coupling is not mended yet. Expect the worst stress at 1.98 V and cold while the band code changes.
+- Device stress. At ff_cold some devices see up to 2.43 V against the specification's 1.98 V limit. In steady oscillation the tank devices stay within 1.973 V. The excess comes from bank-code changes, where a bank bias line on the drawn core is coupled to the b4 line and swings to -0.45 V, which puts 2.43 V across a bank select pfet, and from the divider and buffer, whose clock edges overshoot the rails (2.29 V). The stress bench printed this split at ff_cold on the extracted core in the same CI run. This is the third attempt at this row, and the layout's coupling is not mended yet. Expect the worst stress at 1.98 V and cold while the band code changes.
 - Varactor bias headroom. At the slow, cold corners vgb sits 0.164 V below the 1.62 V supply, short of the 0.2 V that the project asks for. The replica's current source still keeps 89 mV over its Vdsat.
 - Varactor C(V) at the top of the tune range. The varactor starts to accumulate at vtune 1.22 to 1.29 V at every corner, so its capacitance stops falling there and rises again above it (see the C(V) plot). The tuning gain between about 1.2 and 1.5 V has not been measured, so your PLL should not rely on it. A change of the varactor's structure is needed to mend it.
 - Phase noise stretch. The estimate at tt is -115.9 dBc/Hz against the stretch goal of -118 dBc/Hz. The tail mirror device is the largest single source (see the noise plot).
-- CI time. The full sign-off takes 39.1 minutes of wall time and 252.2 CPU-minutes on 8 cores, against a budget of 30 minutes and 150 CPU-minutes.
+- CI time. The full sign-off takes 40.2 minutes of wall time and 246.4 CPU-minutes on 8 cores, against a budget of 30 minutes and 150 CPU-minutes.
 
 ## Plots
 
 ![Band map at tt](bands_tt.png)
 
-The band map shows each code's frequency at vtune 0.3 and 1.5 V at tt. It spans 2.196 to 2.640 GHz with at least 15.9 MHz of overlap between neighbouring codes. It comes from `signoff sim signoff/vco.toml bands --corner tt --samples 0` on the extracted core (4.0 CPU-minutes), drawn by `scripts/plot_bands.py`.
+The band map shows each code's frequency at vtune 0.3 and 1.5 V at tt. It spans 2.196 to 2.640 GHz with at least 16.0 MHz of overlap between neighbouring codes. It comes from the bands bench at tt in the CI run on the extracted core, drawn by `scripts/plot_bands.py`.
 
 ![Varactor C(V) over the corners](cv_corners.png)
 
