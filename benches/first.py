@@ -17,7 +17,7 @@ from wholeip import (REFERENCE_PERIOD, environment, fixed_code, logic_image,  # 
 
 WINDOW_CYCLES = 8
 OFFSET = 100e6
-# The search after a power-up starts 400 ns after enable; the start window
+# A search after a power-up starts 400 ns after enable; the start window
 # closes 0.8 to 1.2 us after enable over the corners.
 SEARCH_START = 400e-9
 SETTLED_FROM = 1.3e-6
@@ -25,6 +25,9 @@ SETTLED_FROM = 1.3e-6
 # this many periods, in the search runs and in the power-up run alike
 COUNT_DELAY = 200e-9
 COUNT_PERIODS = 500
+# The decision runs start from the enabled operating point
+DECISION_START = 60e-9
+RESET_RELEASE = 20e-9
 
 
 def divider_top(env):
@@ -48,15 +51,17 @@ def divider_top(env):
 
 
 def powered_code16(env):
-    # The first trial code after a power-up, with the search's 10 ps step, so
-    # that their step error cancels. The operating point is not a settled
-    # start here: the onset of oscillation moves the tail gates through the
-    # tail's gate-drain charge, and the 25 us filter holds that shift (7.8 mV
-    # and 10 MHz at ss_cold_lowcap), where the start window after a power-up
-    # takes it up on the reference. The settled value is read after the start
-    # window, the first window where the search reads it. The divider's clock
-    # load stands in for the divider, which moves no frequency by more than
-    # 0.1 MHz.
+    # The first trial code after a power-up, read in the first count window
+    # of a search that starts 400 ns after enable and again once settled, in
+    # one run with one 10 ps step, so that the step error cancels. The whole
+    # search after a power-up runs in the top bench at tt. The operating
+    # point is not a settled start here: the onset of oscillation moves the
+    # tail gates through the tail's gate-drain charge, and the 25 us filter
+    # holds that shift (7.8 mV and 10 MHz at ss_cold_lowcap), where the start
+    # window after a power-up takes it up on the reference. The settled value
+    # is read after the start window, the first window where the search
+    # reads it. The divider's clock load stands in for the divider, which
+    # moves no frequency by more than 0.1 MHz.
     body = preamble(env, "Code 16 at mid-tune after a power-up", settled=False, divider=False)
     body += fixed_code(16, 0.9)
     first_from = SEARCH_START + COUNT_DELAY
@@ -98,12 +103,13 @@ def op_start_code16(env):
     return simulate(env, "op_start", body, control, ["f_op_start"])["f_op_start"]
 
 
-def first_decision(env, name, target, image, settled):
-    # After a power-up the search starts 400 ns after enable, and from the
-    # enabled operating point it starts at once.
-    start, release = (60e-9, 20e-9) if settled else (SEARCH_START, 150e-9)
-    title = f"First search decision, target {target}, {'settled' if settled else 'after power-up'}"
-    body = preamble(env, title, settled=settled) + search_logic(target, image, start, release)
+def first_decision(env, name, target, image):
+    # From the enabled operating point the search starts at once. The
+    # first window after a power-up reads within settle_error of the
+    # settled frequency (powered_code16), far inside the 100 MHz offset.
+    start = DECISION_START
+    title = f"First search decision, target {target}, from the operating point"
+    body = preamble(env, title, settled=True) + search_logic(target, image, start, RESET_RELEASE)
 
     # Read the first count 31 reference cycles in, when bit 3 is tried
     # A 10 ps step cap keeps these runs short. Its frequency error of a few
@@ -157,11 +163,10 @@ def main():
     # Run the search to its first decision on each side of the VCO
     above_target = math.floor((f_code16 - OFFSET) * gate)
     below_target = math.ceil((f_code16 + OFFSET) * gate)
-    # The search above the VCO follows a power-up, the one below starts settled
     results = {}
-    for side, target, settled in (("above", above_target, False), ("below", below_target, True)):
+    for side, target in (("above", above_target), ("below", below_target)):
         print(f"first: {corner}: search with target {target}, VCO {side} it", flush=True)
-        results[side] = first_decision(env, f"decision_{side}", target, image, settled)
+        results[side] = first_decision(env, f"decision_{side}", target, image)
         offset = results[side]["f_count"] - target / gate
         if side == "below":
             offset = -offset
@@ -170,7 +175,7 @@ def main():
         print(f"decide_{side}_us = {results[side]['decide_after'] * 1e6:.4f}")
 
     # Compare the first count window after power-up with the settled code
-    print(f"settle_error_mhz = {abs(results['above']['f_count'] - f_code16) / 1e6:.3f}")
+    print(f"settle_error_mhz = {abs(powered['f_first'] - f_code16) / 1e6:.3f}")
 
     # Keep bit 4 when the VCO is above the target, drop it when below
     above, below = results["above"], results["below"]

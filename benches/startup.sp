@@ -35,7 +35,9 @@ Xload vdd 0 clk divider_load
 .control
 set num_threads=1
 save v(outp) v(outn) v(xvco.tail_bias)
-tran 5p 400n 0 5p
+* A 10 ps step cap reads the peak 0.3 mV higher and t90 1 ns sooner than
+* 5 ps at ss_hot, for half the CPU time (scratch runs of this deck).
+tran 10p 400n 0 10p
 let vdiff = v(outp) - v(outn)
 
 * Final amplitude and 90% crossing

@@ -103,16 +103,15 @@ Rtune tune_source vtune 1k
 
 * Reference clock, reset and start
 * Every clock corner sits on the 10 ps step grid. A falling edge that began
-* half a step off the grid stalled the time step after enable.
+* half a step off the grid stalled the time step after enable. These drive
+* only the logic's input bridges, so they need no standard-cell buffers,
+* which cost 8% of a decision run.
 Vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n 14.62n 31.25n)
-Rclk clk_source clk_pad 50
-Xclk_buf clk_pad 0 0 vdd vdd clk_ref sky130_fd_sc_hd__buf_2
+Rclk clk_source clk_ref 50
 Vrst rst_source 0 pwl(0 0 {release:.4g} 0 {release + 1e-9:.4g} {{vdd}})
-Rrst rst_source rst_pad 50
-Xrst_buf rst_pad 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+Rrst rst_source rst_n 50
 Vstart start_source 0 pwl(0 0 {start:.4g} 0 {start + 1e-9:.4g} {{vdd}} {start + 100e-9:.4g} {{vdd}} {start + 101e-9:.4g} 0)
-Rstart start_source start_pad 50
-Xstart_buf start_pad 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
+Rstart start_source start 50
 Xdiv_inv div16 0 0 vdd vdd div_clk sky130_fd_sc_hd__inv_1
 
 * Bridges and logic, window 0 and target {target}

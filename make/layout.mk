@@ -26,7 +26,9 @@ layout-png: layout
 
 # Magic's extraction of the core, then one device for each set of parallel
 # fingers, because a device per finger doubles the cost of every
-# whole-circuit bench
+# whole-circuit bench, and the couplings under 0.1 fF lumped to ground,
+# because their count adds about a third to it
 extracted: layout
 	$(SIGNOFF) extract signoff/vco_core.toml vco_core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core.merged.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core.fingers.spice
+	$(PYTHON) scripts/lump_couplings.py build/extracted/vco_core.fingers.spice build/extracted/vco_core.merged.spice
