@@ -17,7 +17,7 @@ include make/model.mk
 # Regenerate the scripted decks
 decks: benches/bands.sp
 
-benches/bands.sp: scripts/make_bands_deck.py
+benches/bands.sp: scripts/make_bands_deck.py gasket/bands.py
 	$(PYTHON) scripts/make_bands_deck.py > $@
 
 # Whole-IP band search on transistors at tt
@@ -25,13 +25,33 @@ calibrate: logic decks
 	$(SIGNOFF) sim signoff/vco.toml top --corner tt
 
 # Unit tests, logic testbench and sign-off of every configuration
+# The whole IP's configuration sets the wall time, and for its last minutes
+# (the longest runs and then its faults one corner at a time) it leaves cores
+# idle. The other configurations run beside it at a lower priority, so that
+# they take those cores, and their reports follow its own.
+MAIN_CONFIG := signoff/vco.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 check: logic decks
 	$(PYTHON) -m pytest tests/
 	$(MAKE) pending
-	@for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff; \
+	jobs=""; \
+	for config in $(SIDE_CONFIGS); do \
+	    log=build/signoff/$$(basename $$config .toml).run.log; \
+	    nice -n 10 $(SIGNOFF) run $$config > $$log 2>&1 & \
+	    jobs="$$jobs $$config:$$log:$$!"; \
+	done; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG); status=$$?; \
+	for job in $$jobs; do \
+	    config=$${job%%:*}; rest=$${job#*:}; log=$${rest%%:*}; pid=$${rest#*:}; \
+	    wait $$pid; side=$$?; \
+	    echo "signoff run $$config (beside $(MAIN_CONFIG), at a lower priority)"; \
+	    cat $$log; \
+	    if [ $$side -ne 0 ]; then status=$$side; fi; \
+	done; \
+	exit $$status
 
 # Print what is not met or not built yet
 pending:

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from gasket.bands import bit_points, gray_order, slot_starts  # noqa: E402
 from gasket.model import (BAND_CAL, CODES, CODES_BENCH, MID_TUNE, MODEL, SEARCH_BENCH,  # noqa: E402
                           ModelError, code_amplitude, compile_bench, fit_parameters, nearest_code,
                           read_codes, read_parameters, read_search, run_bench, search_target,
@@ -36,7 +37,6 @@ RECORD_TUNES = (0.6, 1.2)
 START = 20e-9
 SLOT = 20e-9
 LONG_SLOT = 40e-9
-LONG_STEP_UNITS = 8
 WINDOW = 6e-9
 STEP = 10e-12
 
@@ -58,7 +58,7 @@ BIT_CODES = (0, 1, 2, 4, 8, 16)
 TUNES = (0.3, 0.6, MID_TUNE, 1.2, 1.5)
 TUNE_CODES = (0, 31)
 FIT_PASSES = (BIT_PASS, *((tune, TUNE_CODES, False) for tune in TUNES))
-CHECK_CODES = tuple(index ^ index >> 1 for index in range(CODES))
+CHECK_CODES = tuple(gray_order(CODES))
 
 # Phase noise at 1 MHz from 2.44 GHz
 # ISF estimates of the pnoise bench in the clean-clone CI run of commit
@@ -84,25 +84,14 @@ SETTLING = {
 }
 
 
-def slot_starts(codes, settle=True):
-    """Start of each slot and the end of the last"""
-    starts = [START]
-    for index, code in enumerate(codes):
-        step = code ^ codes[index - 1] if index else 0
-        starts.append(starts[-1] + (LONG_SLOT if settle and step >= LONG_STEP_UNITS else SLOT))
-    return starts
+def pass_starts(codes, settle):
+    """Start of each slot of a pass and the end of the last"""
+    return slot_starts(codes, START, SLOT, LONG_SLOT, settle)
 
 
-def bit_points(codes, settle, bit, high):
-    starts = slot_starts(codes, settle)
-    level = codes[0] >> bit & 1
-    points = [(0.0, level)]
-    for index, code in enumerate(codes[1:], 1):
-        new = code >> bit & 1
-        if new != level:
-            points += [(starts[index], level), (starts[index] + 100e-12, new)]
-            level = new
-    return [(moment, high if value else 0) for moment, value in points]
+def bit_levels(codes, settle, bit, high):
+    """PWL points of one bit over a pass, high when set"""
+    return [(moment, high if value else 0) for moment, value in bit_points(codes, pass_starts(codes, settle), bit)]
 
 
 def deck(env, title, passes):
@@ -111,7 +100,7 @@ def deck(env, title, passes):
     body = preamble(env, title, settled=True, divider=False)
     body += ["", "* Tune", f"Vtune tune_source 0 {passes[0][0]}", "Rtune tune_source vtune 1k", "", "* Code steps"]
     for bit in range(5):
-        text = " ".join(f"{moment:.7g} {level}" for moment, level in bit_points(*passes[0][1:], bit, "{vdd}"))
+        text = " ".join(f"{moment:.7g} {level}" for moment, level in bit_levels(*passes[0][1:], bit, "{vdd}"))
         body += [f"Vb{bit} b{bit}_source 0 PWL({text})", f"Rb{bit} b{bit}_source b{bit} 1k"]
 
     # One transient a pass, each from the operating point
@@ -122,9 +111,9 @@ def deck(env, title, passes):
         if number:
             control.append(f"alter vtune dc = {tune}")
             for bit in range(5):
-                text = " ".join(f"{moment:.7g} {level:.4g}" for moment, level in bit_points(codes, settle, bit, vdd))
+                text = " ".join(f"{moment:.7g} {level:.4g}" for moment, level in bit_levels(codes, settle, bit, vdd))
                 control.append(f"alter @vb{bit}[pwl] = [ {text} ]")
-        starts = slot_starts(codes, settle)
+        starts = pass_starts(codes, settle)
         control += [f"tran {STEP:.3g} {starts[-1]:.6g} 0 {STEP:.3g}", "let vdiff = v(outp) - v(outn)"]
         for index in range(len(codes)):
             stop = starts[index + 1]

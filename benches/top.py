@@ -24,18 +24,20 @@ def main():
 
     # Run the search and hold the final band
     # The 10 ps step cap lowers an LC frequency by about 5 MHz, small against
-    # the 64 MHz of one count with the 8-cycle window.
+    # the 64 MHz of one count with the 8-cycle window. The search ends 3.0 us
+    # in (done at 2.60 us after its start at tt), and the final frequency is
+    # read 70 ns later, when a one-unit step has settled to about 0.5 MHz.
     control = [
         "save outp outn done cal_error b4 b3 b2 b1 b0",
-        "tran 10p 3.3u 0 10p",
-        "meas tran done_level find v(done) at=3.2u",
-        "meas tran error_level find v(cal_error) at=3.2u",
+        "tran 10p 3.1u 0 10p",
+        "meas tran done_level find v(done) at=3.06u",
+        "meas tran error_level find v(cal_error) at=3.06u",
         "meas tran done_at when v(done)=0.8 rise=1",
-        *[f"meas tran b{bit}_level find v(b{bit}) at=3.2u" for bit in range(5)],
+        *[f"meas tran b{bit}_level find v(b{bit}) at=3.06u" for bit in range(5)],
         "let final_band = 16 * (b4_level gt 0.8) + 8 * (b3_level gt 0.8) + 4 * (b2_level gt 0.8)"
         " + 2 * (b1_level gt 0.8) + (b0_level gt 0.8)",
         "let vd = v(outp) - v(outn)",
-        "meas tran forty_periods trig vd val=0 rise=1 td=3.25u targ vd val=0 rise=41 td=3.25u",
+        "meas tran forty_periods trig vd val=0 rise=1 td=3.07u targ vd val=0 rise=41 td=3.07u",
         "let f_final = 40 / forty_periods",
         "let done = done_level gt 0.8",
         "let search_error = error_level gt 0.8",

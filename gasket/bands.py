@@ -10,6 +10,40 @@ class BandError(ValueError):
     pass
 
 
+# Code steps of the bands and model decks
+# After a step of many bank units the frequency reads high for tens of
+# nanoseconds, so the decks step one bit at a time where they can and give
+# a step of LONG_STEP units or more a long slot.
+LONG_STEP = 8
+EDGE = 100e-12
+
+
+def gray_order(codes=32):
+    """Codes in Gray order, one bit changing at each step"""
+    return [index ^ (index >> 1) for index in range(codes)]
+
+
+def slot_starts(codes, start, slot, long_slot, settle=True):
+    """Start of each code's slot and the end of the last"""
+    starts = [start]
+    for index, code in enumerate(codes):
+        step = code ^ codes[index - 1] if index else 0
+        starts.append(starts[-1] + (long_slot if settle and step >= LONG_STEP else slot))
+    return starts
+
+
+def bit_points(codes, starts, bit):
+    """PWL points (time, 0 or 1) of one code bit, stepping at each slot start"""
+    level = codes[0] >> bit & 1
+    points = [(0.0, level)]
+    for index, code in enumerate(codes[1:], 1):
+        new = code >> bit & 1
+        if new != level:
+            points += [(starts[index], level), (starts[index] + EDGE, new)]
+            level = new
+    return points
+
+
 def read_bands(text, codes=32, tunes=(0.3, 1.5)):
     """Frequency table [code, tune] in GHz from a bands log."""
     table = np.full((codes, len(tunes)), np.nan)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from gasket.bands import BandError, coverage, read_bands
+from gasket.bands import BandError, bit_points, coverage, gray_order, read_bands, slot_starts
 
 
 def log_text(table, tunes=(0.3, 1.5)):
@@ -74,3 +74,20 @@ def test_step_is_mean_of_both_tune_ends(low_shift, high_shift, overlap):
     assert figures["worst_code"] == 11
     assert figures["overlap_min_mhz"] == pytest.approx(overlap)
     assert figures["overlap_frac"] == pytest.approx(overlap / 22.0)
+
+
+def test_gray_steps_get_long_slots_for_b3_and_b4():
+    print("bands: Gray order, a long slot after each b3 or b4 step")
+    codes = gray_order(32)
+    assert sorted(codes) == list(range(32))
+    assert all(bin(code ^ before).count("1") == 1 for before, code in zip(codes, codes[1:]))
+    starts = slot_starts(codes, 20e-9, 20e-9, 40e-9)
+    lengths = [round((after - before) * 1e9) for before, after in zip(starts, starts[1:])]
+    long_after = [codes[index - 1] ^ codes[index] for index, length in enumerate(lengths) if length == 40]
+    assert sorted(long_after) == [8, 8, 16]
+    assert starts[-1] == pytest.approx(20e-9 + 29 * 20e-9 + 3 * 40e-9)
+
+    # b4 rises once, at the start of code 24's slot, after one 100 ps edge
+    points = bit_points(codes, starts, 4)
+    rise = starts[codes.index(24)]
+    assert points == [(0.0, 0), (rise, 0), (pytest.approx(rise + 100e-12), 1)]
