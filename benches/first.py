@@ -28,6 +28,11 @@ COUNT_PERIODS = 500
 # The decision runs start from the enabled operating point
 DECISION_START = 60e-9
 RESET_RELEASE = 20e-9
+# band_cal holds code 0 until start and sets code 16 on the third reference
+# edge after start rises (468.75 ns); in a search run after a power-up at
+# tt, b4 crossed mid-supply at 471.0 ns (a scratch run of the first bench's
+# earlier power-up search deck). The power-up run steps b4 there.
+SEARCH_B4_AT = 470.5e-9
 
 
 def divider_top(env):
@@ -53,8 +58,10 @@ def divider_top(env):
 def powered_code16(env):
     # The first trial code after a power-up, read in the first count window
     # of a search that starts 400 ns after enable and again once settled, in
-    # one run with one 10 ps step, so that the step error cancels. The whole
-    # search after a power-up runs in the top bench at tt. The operating
+    # one run with one 10 ps step, so that the step error cancels. As in the
+    # search, code 0 is held until the search sets code 16, so the window
+    # reads the settling after enable and after that step together. The
+    # whole search after a power-up runs in the top bench at tt. The operating
     # point is not a settled start here: the onset of oscillation moves the
     # tail gates through the tail's gate-drain charge, and the 25 us filter
     # holds that shift (7.8 mV and 10 MHz at ss_cold_lowcap), where the start
@@ -62,8 +69,12 @@ def powered_code16(env):
     # is read after the start window, the first window where the search
     # reads it. The divider's clock load stands in for the divider, which
     # moves no frequency by more than 0.1 MHz.
-    body = preamble(env, "Code 16 at mid-tune after a power-up", settled=False, divider=False)
-    body += fixed_code(16, 0.9)
+    body = preamble(env, "Code 16 at mid-tune after a power-up, set as the search sets it", settled=False,
+                    divider=False)
+    body += [line for line in fixed_code(0, 0.9) if not line.startswith("Rb4 ")]
+    body += ["* b4 set as the search sets it",
+             f"Vb4 b4_step 0 pwl(0 0 {SEARCH_B4_AT:.5g} 0 {SEARCH_B4_AT + 100e-12:.5g} {{vdd}})",
+             "Rb4 b4_step b4 1k"]
     first_from = SEARCH_START + COUNT_DELAY
     control = [
         "save outp outn xvco.xbias.late",

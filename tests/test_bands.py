@@ -1,5 +1,9 @@
 """Band coverage tests"""
 
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -91,3 +95,11 @@ def test_gray_steps_get_long_slots_for_b3_and_b4():
     points = bit_points(codes, starts, 4)
     rise = starts[codes.index(24)]
     assert points == [(0.0, 0), (rise, 0), (pytest.approx(rise + 100e-12), 1)]
+
+
+def test_committed_deck_is_the_generators_output():
+    print("bands: benches/bands.sp is what scripts/make_bands_deck.py writes")
+    root = Path(__file__).resolve().parents[1]
+    written = subprocess.run([sys.executable, str(root / "scripts" / "make_bands_deck.py")], check=True,
+                             capture_output=True, text=True).stdout
+    assert written == (root / "benches" / "bands.sp").read_text()

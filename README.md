@@ -14,7 +14,7 @@ gasket-lc is a self-calibrating 2.4 GHz LC VCO for a Bluetooth Low Energy synthe
 
 ## Results
 
-The core (pair, tail with its segments and dump switches, bank and fixed capacitors) is drawn in Magic from the kit's device generators by `layout/vco_core.tcl` and passes DRC and LVS. Every whole-circuit row below simulates its extracted netlist, with capacitance only and its parallel fingers merged by `scripts/merge_fingers.py`. The varactor, bias, buffer and divider are still schematics with estimated wire loads. The figures come from `signoff run` in one `.ci/run` in a clean clone of commit d76df75 (the run behind `make check`), whose stress bench also printed the split of the stress figure by cause that `signoff/pending` gives. Each row is judged at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high res and cap), ss_hot (1.62 V, 85 C, high res and cap), ff_cold (1.98 V, -40 C, low res and cap) and ss_cold_lowcap (1.62 V, -40 C, low res and cap). The worst corner is given. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+The core (pair, tail with its segments and dump switches, bank and fixed capacitors) is drawn in Magic from the kit's device generators by `layout/vco_core.tcl` and passes DRC and LVS. Every whole-circuit row below simulates its extracted netlist, with capacitance only, its parallel fingers merged by `scripts/merge_fingers.py`, and its couplings under 0.1 fF (498 of 1026 capacitors, 8 fF of 3.2 pF) moved to vss at both ends by `scripts/lump_couplings.py`, so that each net keeps its total capacitance. At tt that moved code 16 by +0.29 MHz and cut a 60 ns whole-IP run by 28% (scratch runs of the first bench's operating-point deck). The varactor, bias, buffer and divider are still schematics with estimated wire loads. The figures come from `signoff run` in one `.ci/run` in a clean clone of commit d76df75 (the run behind `make check`), whose stress bench also printed the split of the stress figure by cause that `signoff/pending` gives. Each row is judged at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high res and cap), ss_hot (1.62 V, 85 C, high res and cap), ff_cold (1.98 V, -40 C, low res and cap) and ss_cold_lowcap (1.62 V, -40 C, low res and cap). The worst corner is given. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst figure | At | From |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ The model computes the tank frequency as sqrt(1/(LC) - (R/L)^2) / 2 pi with C = 
 
 ## Benches and cost
 
-The start-up bench and the search runs enable the VCO during the run, as a user's power-up does; the searches start 400 ns after enable. The other benches start from the enabled operating point with a strong kick that brings the tank near full amplitude within 20 ns. That start is not settled for the slow bias nodes: at the onset of oscillation the tail's gate-drain charge moves, and the 25 us tail filter holds the shift (7.8 mV on tail_bias and 13 mV on vgb at ss_cold_lowcap, where code 16 then reads 10 MHz low). After a power-up the start window takes that shift up on the reference. The first bench prints, as op_start_offset_mhz, how far the operating-point start reads from the settled power-up at each corner, and takes its settled value from the power-up. The benches that read nothing behind the buffer (bands, b4step, startup, tail, pnoise) load the buffer with the divider's clock load, `benches/divider_load.spice`, in place of the divider: at tt the bands bench read every code within 0.13 MHz of the whole divider at about six tenths of the CPU time. Benches use a 5 ps step cap where a frequency is read to the MHz, 10 ps where the band search runs with the logic, and 20 ps for the 4 us read of the b4step bench. `.ci/run` prints the whole run's wall and CPU time at its end.
+The start-up bench, the top bench and the first bench's power-up run enable the VCO during the run, as a user's power-up does. The top bench's search starts 400 ns after enable, and the power-up run holds code 0 until the moment such a search sets code 16, reads it over the search's first count window, and reads it again once the start window has closed. The other benches, the first bench's two decision runs among them, start from the enabled operating point with a strong kick that brings the tank near full amplitude within 20 ns. That start is not settled for the slow bias nodes: at the onset of oscillation the tail's gate-drain charge moves, and the 25 us tail filter holds the shift (7.8 mV on tail_bias and 13 mV on vgb at ss_cold_lowcap, where code 16 then reads 10 MHz low). After a power-up the start window takes that shift up on the reference. The first bench prints, as op_start_offset_mhz, how far the operating-point start reads from the settled power-up at each corner, and takes its settled value from the power-up. The benches that read nothing behind the buffer (bands, b4step, startup, tail, pnoise) load the buffer with the divider's clock load, `benches/divider_load.spice`, in place of the divider: at tt the bands bench read every code within 0.13 MHz of the whole divider at about six tenths of the CPU time. Benches use a 4 or 5 ps step cap where a waveform's shape or peak is read (pnoise, stress, tail, power, the core bench and the divider checks; the buffer's supply ramp uses 50 ps), 10 ps for the bands, model, startup and search runs, and 20 ps for the 4 us read of the b4step bench. `.ci/run` prints the whole run's wall and CPU time at its end.
 
 | Bench | What it runs | Runs in CI | CPU minutes per run |
 |---|---|---|---|
