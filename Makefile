@@ -25,33 +25,13 @@ calibrate: logic decks
 	$(SIGNOFF) sim signoff/vco.toml top --corner tt
 
 # Unit tests, logic testbench and sign-off of every configuration
-# The whole IP's configuration sets the wall time, and for its last minutes
-# (the longest runs and then its faults one corner at a time) it leaves cores
-# idle. The other configurations run beside it at a lower priority, so that
-# they take those cores, and their reports follow its own.
-MAIN_CONFIG := signoff/vco.toml
-SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
-
 check: logic decks
 	$(PYTHON) -m pytest tests/
 	$(MAKE) pending
-	@mkdir -p build/signoff; \
-	jobs=""; \
-	for config in $(SIDE_CONFIGS); do \
-	    log=build/signoff/$$(basename $$config .toml).run.log; \
-	    nice -n 10 $(SIGNOFF) run $$config > $$log 2>&1 & \
-	    jobs="$$jobs $$config:$$log:$$!"; \
-	done; \
-	echo "signoff run $(MAIN_CONFIG)"; \
-	$(SIGNOFF) run $(MAIN_CONFIG); status=$$?; \
-	for job in $$jobs; do \
-	    config=$${job%%:*}; rest=$${job#*:}; log=$${rest%%:*}; pid=$${rest#*:}; \
-	    wait $$pid; side=$$?; \
-	    echo "signoff run $$config (beside $(MAIN_CONFIG), at a lower priority)"; \
-	    cat $$log; \
-	    if [ $$side -ne 0 ]; then status=$$side; fi; \
-	done; \
-	exit $$status
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
 
 # Print what is not met or not built yet
 pending:
