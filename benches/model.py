@@ -73,8 +73,8 @@ WORST_PHASE_NOISE_DBC = -114.3
 # 600 ns after enable, both from the same CI run. The code offset is the
 # b4step bench's window error at tt (schematic core) and decays with the
 # 25 us tail filter. The first bench has since read settle_error within one
-# power-up run, 0.03 to 0.34 MHz at tt, ff_cold and ss_cold_lowcap (signoff
-# sim, extracted core). The larger offset is kept, a harsher power-up.
+# power-up run, at most 0.41 MHz (ss_cold) in the clean-clone CI run of
+# b06b4f2. The larger offset is kept, a harsher power-up.
 SETTLING = {
     "startup_delay_s": 70.4e-9,
     "enable_offset_hz": 8.8e6,

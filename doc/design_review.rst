@@ -109,7 +109,7 @@ The landed circuit was reviewed again from its netlists, its benches and wavefor
    * - DR12
      - After enable, vgb recovered over about 1.6 us (115 kOhm with 14 pF), because the tank common mode falls from vdd to about 0.65 vdd and the coupling capacitors carry the step into vgb. The frequency at tt drifted from 2.549 GHz at 40 ns to 2.457 GHz at 680 ns.
      - For about 1 us after enable the vgb filter resistor is shorted and the tail gates are fed straight from the reference. The benches of the tank start from the enabled operating point; that start leaves tail_bias up to 7.8 mV high, because the onset of oscillation moves the tail's gate-drain charge into the 25 us filter, so the settled value of the first bench is read from a power-up after the start window closes (1.3 us).
-     - Row ``settle_error`` (first bench, every corner): the search's first count window after a power-up against the same code read after the start window, at most 1.50 MHz at ff_cold (signoff sim, extracted core), with ``op_start_offset_mhz`` from -1.7 MHz (tt) to -9.8 MHz (ss_cold) for the operating-point start. The ``settle`` bench, outside CI, read at most 0.88 MHz from 480 ns on at the five corners (schematic core). The model (``rtl/vco_model.sv``) carries the offset after en with a start-up delay and a 300 ns decay chosen to meet that settle_error, which the logic bench sees in its power-up cases.
+     - Row ``settle_error`` (first bench, every corner): in one power-up run, code 16 over the search's first count window (600 ns after enable, with code 0 held until the moment a search sets code 16) against the same code read after the start window closes; at most 0.41 MHz at ss_cold (clean-clone CI run of b06b4f2, extracted core), with ``op_start_offset_mhz`` from -1.7 MHz (tt) to -10.9 MHz (ss_cold_lowcap) for the operating-point start. Until 7e0f92f the row compared a search run with the divider and the logic against that power-up run, two runs whose loads and time steps differed (the divider held the search run's step near 9.5 ps, against 10 ps in the power-up run), and read 1.50 MHz at ff_cold; the same corner reads 0.02 MHz in one run. The whole search after a power-up runs in the top bench at tt. The ``settle`` bench, outside CI, read at most 0.88 MHz from 480 ns on at the five corners (schematic core). The model (``rtl/vco_model.sv``) carries the offset after en with a start-up delay and a 300 ns decay chosen to meet the earlier 1.50 MHz, which the logic bench sees in its power-up cases.
    * - DR13
      - Setting b4 kicked tail_bias by 13.0 mV at ss_cold, and the 25 us filter held the error through the next count windows.
      - Each tail segment has a dump switch to vdd, driven by the bit's bank bias line, so an off segment keeps its drain near the tail node.
@@ -120,8 +120,8 @@ The landed circuit was reviewed again from its netlists, its benches and wavefor
      - ``tests/test_phase_noise.py::test_static_path_known_answer``; the pnoise bench's ``# left out:`` line. At tt the gate sensitivity reads -26.2 MHz/V against -45 MHz/V before (extracted core).
    * - DR15
      - ``.ci/run`` took about 51 minutes on 8 cores before any extraction.
-     - Benches start from the operating point, the bands bench runs two tune passes with a 10 ps step cap, the core faults run on the short core bench, benches save only what they read, pnoise runs one simulation at a time, the extracted core's fingers are merged, the benches that read nothing behind the buffer carry the divider's clock load in place of the divider, and b4step reads its 4 us in one 20 ps run.
-     - ``.ci/run`` prints its wall and CPU time at its end, and the README's cost table.
+     - Benches start from the operating point, the bands bench runs two tune passes with a 10 ps step cap, the core faults run on the short core bench, benches save only what they read, pnoise runs one simulation at a time, the extracted core's fingers are merged, the benches that read nothing behind the buffer carry the divider's clock load in place of the divider, and b4step reads its 4 us in one 20 ps run. Since then the extracted core's couplings under 0.1 fF are lumped to ground at both ends, the first bench's decisions start from the operating point with settle_error read within its power-up run, the search decks drive the logic's inputs without standard-cell buffers, the startup bench steps at 10 ps and top ends 70 ns after its final read.
+     - ``.ci/run`` prints its wall and CPU time at its end, and the README's cost table. The clean-clone run of b06b4f2 took 34.8 min and 199.4 CPU-minutes against 30 and 150, unmet; ``signoff/pending`` gives the attempts and why the rows' runs at their corners cost more than 150 CPU-minutes.
    * - DR16
      - With slow devices and low MIM the bottom of the band sat at 2.382 GHz, above 2.36 GHz.
      - A fifth corner, ss_cold_lowcap, and a 5.2 um bank unit.

@@ -31,9 +31,9 @@ module vco_model (
     // 1 us start window of the bias. The code offset is the b4step bench's
     // window error at tt (schematic core), held by the 25 us tail filter.
     // The first bench has since read settle_error within one power-up run,
-    // 0.03 to 0.34 MHz at tt, ff_cold and ss_cold_lowcap (signoff sim, extracted
-    // core); 1.50 MHz had compared a search run with the divider against that
-    // run. The larger offset is kept, a harsher power-up for the logic bench.
+    // at most 0.41 MHz (ss_cold) in the clean-clone CI run of b06b4f2; 1.50 MHz
+    // had compared a search run with the divider against that run. The
+    // larger offset is kept, a harsher power-up for the logic bench.
     real tank_l_h           = 2e-9;
     real tank_r_ohm         = 10.4767349;
     real c0_f               = 1.67981563e-12;

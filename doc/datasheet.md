@@ -82,43 +82,43 @@ The search times are the reference cycles from start to done in the band search 
 
 ## Performance
 
-The figures below come from `signoff run` in the clean-clone CI run of commit d76df75, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, with the varactor, bias, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+The figures below come from `signoff run` in the clean-clone CI run of commit b06b4f2, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, its couplings under 0.1 fF moved to ground at both ends, with the varactor, bias, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | Worst figure | At | Netlist | Run |
 |---|---|---|---|---|---|
 | Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -114.3 dBc/Hz | ss_cold | extracted core | CI run |
 | Phase noise at tt (stretch) | at most -118 dBc/Hz | -115.9 dBc/Hz, missed | tt | extracted core | CI run |
 | Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2968 GHz | ss_cold_lowcap | extracted core | CI run |
-| Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5678 GHz | ss_hot | extracted core | CI run |
-| Least overlap of adjacent bands | at least 0 MHz | 13.06 MHz | ss_hot | extracted core | CI run |
-| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.395 | tt, sample 2 | extracted core with mismatch | CI run |
-| Differential peak amplitude, code 31 | at least 0.8 V | 0.901 V | ss_hot | extracted core | CI run |
-| Start-up to 90% of final amplitude | at most 200 ns | 70.4 ns | ss_hot | extracted core | CI run |
+| Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5684 GHz | ss_hot | extracted core | CI run |
+| Least overlap of adjacent bands | at least 0 MHz | 13.15 MHz | ss_hot | extracted core | CI run |
+| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.394 | tt, sample 7 | extracted core with mismatch | CI run |
+| Differential peak amplitude, code 31 | at least 0.8 V | 0.902 V | ss_hot | extracted core | CI run |
+| Start-up to 90% of final amplitude | at most 200 ns | 69.5 ns | ss_hot | extracted core | CI run |
 | Largest voltage across any device's terminals | at most 1.98 V | 2.43 V, missed | ff_cold | extracted core | CI run |
 | Tail saturation margin over the cycle | at least 0 V | 0.098 V | ss_cold | extracted core | CI run |
 | Supply power of the whole IP | at most 18 mW | 7.13 mW | tt | extracted core | CI run |
 | First search decision, VCO 100 MHz above and below target | correct | correct | every corner | extracted core | CI run |
-| Whole search on transistors, 8-cycle window | at most 80 MHz | 43.5 MHz | tt | extracted core | CI run |
+| Whole search on transistors, 8-cycle window | at most 80 MHz | 43.9 MHz | tt | extracted core | CI run |
 | Buffer phase margin | at least 45 deg | 57.2 deg | ss_cold_lowcap | schematic | CI run |
 | Buffer self-bias settling | at most 200 ns | 3.3 ns | ff_cold | schematic | CI run |
 | div16 a sixteenth at the top of the band (project's own) | exact | exact | every corner | extracted core | CI run |
 | div16 a sixteenth at 2.9 GHz, 0.4 V a side (project's own) | exact | exact | every corner | schematic | CI run |
-| First count window after power-up against the settled code (project's own) | at most 2 MHz | 1.50 MHz | ff_cold | extracted core | CI run |
+| First count window after power-up against the settled code (project's own) | at most 2 MHz | 0.41 MHz | ss_cold | extracted core | CI run |
 | Varactor inflection from vtune 0.9 V (project's own) | at most 60 mV | 27 mV | ss_hot | schematic | CI run |
 | Varactor replica current (project's own) | 24.8 to 30.3 uA | 26.25 uA | ss_cold | schematic | CI run |
 | Replica source headroom over its Vdsat (project's own) | at least 0 V | 0.089 V | ss_cold_lowcap | schematic | CI run |
 | vdd minus vgb (project's own) | at least 0.2 V | 0.164 V, missed | ss_cold_lowcap | schematic | CI run |
-| tail_bias step when b4 is set (project's own) | at most 10 mV | 1.04 mV | ss_hot | extracted core | CI run |
+| tail_bias step when b4 is set (project's own) | at most 10 mV | 1.05 mV | ss_hot | extracted core | CI run |
 | Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core | CI run, core configuration |
-| Model search, worst code error at 2.402, 2.440 and 2.480 GHz | at most 1 code | 1 code | ss_cold | model | CI run |
-| Model frequency against the transistors, every code | at most 0.5% | 0.137% | ss_cold | model against extracted core | CI run |
+| Model search, worst code error at 2.402, 2.440 and 2.480 GHz | at most 1 code | 0 codes | every corner | model | CI run |
+| Model frequency against the transistors, every code | at most 0.5% | 0.136% | ss_cold | model against extracted core | CI run |
 | Logic bench failures around the model | 0 | 0 | | RTL in Icarus | CI run |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | CI run |
 | Routing violations after the OpenROAD flow | 0 | 0 | | routed netlist | CI run |
 | Worst slack, slow corner, 5% derate | at least 0 ns | 0.491 ns (hold) | ss, -40 C, 1.60 V | routed netlist | CI run |
 | Worst slack, fast corner, 5% derate | at least 0 ns | 0.157 ns (hold) | ff, -40 C, 1.95 V | routed netlist | CI run |
 
-The bands bench steps its transient at up to 10 ps, which reads every frequency 0.12 to 0.17% low, and starts from the enabled operating point, which reads 1.7 to 11.1 MHz low against a settled power-up. Both make the lowest frequency look better and the highest look worse than they are. The bottom of the band at ss_cold_lowcap would still sit near 2.31 GHz, inside its limit.
+The bands bench steps its transient at up to 10 ps, which reads every frequency 0.12 to 0.17% low, and starts from the enabled operating point, which reads 1.7 to 10.9 MHz low against a settled power-up. Both make the lowest frequency look better and the highest look worse than they are. The bottom of the band at ss_cold_lowcap would still sit near 2.31 GHz, inside its limit.
 
 ## Limits and open items
 
@@ -142,11 +142,11 @@ The varactor pair's capacitance across the tank at 2.44 GHz, as biased by the re
 
 ![Phase-noise contributions at tt](noise_tt.png)
 
-The largest contributions to the phase noise at 1 MHz, at 2.440 GHz on code 12 at vtune 0.73 V, put the tail mirror device on top, about 3 dB below the -115.9 dBc/Hz total. It is an ISF estimate from `signoff sim signoff/vco.toml pnoise --corner tt` on the extracted core (4.2 CPU-minutes), drawn by `scripts/plot_noise.py`.
+The largest contributions to the phase noise at 1 MHz, at 2.440 GHz on code 12 at vtune 0.72 V, put the tail mirror device on top, about 3 dB below the -115.9 dBc/Hz total. It is an ISF estimate from the pnoise bench at tt in the CI run on the extracted core (3.8 CPU-minutes), drawn by `scripts/plot_noise.py`.
 
 ![Start-up at tt](startup_tt.png)
 
-The start-up shows the differential peak on code 31 at vtune 0.3 V after en rises at 20 ns. It reaches 90% of its final 1.02 V 59 ns after enable. It comes from `signoff sim signoff/vco.toml startup --corner tt` on the extracted core (2.0 CPU-minutes), drawn by `scripts/plot_startup.py`.
+The start-up shows the differential peak on code 31 at vtune 0.3 V after en rises at 20 ns. It reaches 90% of its final 1.02 V 59 ns after enable. It comes from the startup bench at tt in the CI run on the extracted core, with a 10 ps step (0.8 CPU-minutes), drawn by `scripts/plot_startup.py`.
 
 ![Layout of the core](layout.png)
 

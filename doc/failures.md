@@ -114,3 +114,7 @@ The flow's slow corner timed the div_clk edge counter 0.08 ns over its 5.5 ns pe
 ## Flow bench refused its own run folder
 
 The flow bench refused any work folder inside the project, to keep the flow's output out of the sources. signoff run puts each run folder under build/, so in the first clean-clone CI run the three flow rows gave no value. The bench now refuses only folders among the sources or inside the flow's installation, and runs under build/ (signoff sim flow into build/signoff, the same figures as before).
+
+## settle_error compared two different runs
+
+The settle_error row took the first count window from a search run after a power-up, with the divider, the logic and its band buffers, and the settled value from a separate power-up run with the divider's clock load, tied code bits and a fixed 10 ps step, where the divider held the search run's step near 9.5 ps. It read 1.50 MHz at ff_cold (CI run of d76df75). Both windows are now read in the one power-up run, which holds code 0 until the moment the search sets code 16 (b4 crossed mid-supply 471.0 ns after enable in a search run at tt), and the row reads 0.02 MHz at ff_cold and at most 0.41 MHz, at ss_cold (CI run of b06b4f2). Which of the differences between the two runs made the 1.50 MHz was not run apart.
