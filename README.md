@@ -130,7 +130,7 @@ The start-up bench, the top bench and the first bench's power-up run enable the 
 | logic | the sequencer's and band search's testbenches in Icarus | once | 0.5 |
 | flow | the stock OpenROAD flow on vco_cal and timing at the slow and fast corners | once | 5.7 |
 
-Each figure is one run's time in the clean-clone `.ci/run` of commit b06b4f2, behind the results, from its run folders (first to last file written; every run is one ngspice at a time, 8 runs at once), except model, which prints the CPU time of its two runs side by side, and logic and flow, which are from `signoff sim` runs (the flow uses two cores). That run took 34.8 minutes of wall time and 199.4 CPU-minutes on 8 cores, against 30 minutes and 150 CPU-minutes. By bench the sums were first 53, bands 46, b4step 28, top 15, pnoise 14, model 11 and its MSB fault as much again, the core configuration 13 and startup 3 CPU-minutes. The whole IP's runs took 24.2 minutes, where top started 8.0 minutes in and ended at 23.2 minutes and the last b4step run ended at 24.1; its faults, in which the MSB fault runs its four corners one after the other, took 6.5 minutes, and the core configuration followed. The overrun stands in `signoff/pending`, with the attempts.
+Each figure is one run's time in the clean-clone `.ci/run` of commit b06b4f2, behind the results, from its run folders (first to last file written; every run is one ngspice at a time, 8 runs at once), except model, which prints the CPU time of its two runs side by side, and logic and flow, which are from `signoff sim` runs (the flow uses two cores). That run took 34.8 minutes of wall time and 199.4 CPU-minutes on 8 cores, against 30 minutes and 150 CPU-minutes; the one of d8a75fb, which changed only documents, plots and comments, gave the same figures in 33.6 minutes and 196.2 CPU-minutes. By bench the sums were first 53, bands 46, b4step 28, top 15, pnoise 14, model 11 and its MSB fault as much again, the core configuration 13 and startup 3 CPU-minutes. The whole IP's runs took 24.2 minutes, where top started 8.0 minutes in and ended at 23.2 minutes and the last b4step run ended at 24.1; its faults, in which the MSB fault runs its four corners one after the other, took 6.5 minutes, and the core configuration followed. The overrun stands in `signoff/pending`, with the attempts.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings, and `doc/crossings.md` records what it gave.
 
