@@ -9,10 +9,12 @@ ground at both of its ends, so that each net keeps its total capacitance,
 and then all capacitors from one net to ground are summed into one.
 """
 
-import re
 import sys
 from collections import OrderedDict
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from merge_fingers import MergeError, number  # noqa: E402
 
 # Couplings under 0.1 fF are lumped. At tt this moved the frequency of
 # code 16 by 0.29 MHz and cut the time of a whole-IP run by 28% (a
@@ -20,19 +22,16 @@ from pathlib import Path
 THRESHOLD = 0.1e-15
 GROUND = "vss"
 
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnu])?f?", re.IGNORECASE)
-
 
 class LumpError(ValueError):
     pass
 
 
 def farads(text):
-    match = VALUE.fullmatch(text)
-    if match is None:
-        raise LumpError(f"capacitance {text!r} is not a number")
-    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+    try:
+        return number(text)
+    except MergeError:
+        raise LumpError(f"capacitance {text!r} is not a number") from None
 
 
 def lump(text, threshold=THRESHOLD, ground=GROUND):
