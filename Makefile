@@ -21,8 +21,11 @@ benches/bands.sp: scripts/make_bands_deck.py gasket/bands.py
 	$(PYTHON) scripts/make_bands_deck.py > $@
 
 # Whole-IP band search on transistors at tt
-calibrate: logic decks
-	$(SIGNOFF) sim signoff/vco.toml top --corner tt
+# signoff sim prints nothing until the run ends, so follow_sim.py reports
+# the simulated time reached every 30 s.
+CALIBRATE_OUT := build/calibrate
+calibrate: logic decks extracted
+	$(PYTHON) scripts/follow_sim.py $(SIGNOFF) sim signoff/vco.toml top --corner tt --out $(CALIBRATE_OUT)
 
 # Unit tests, logic testbench and sign-off of every configuration
 check: logic decks

@@ -42,21 +42,24 @@ def run_ngspice(deck, workdir, name, ngspice="ngspice"):
                                   f" reads its image as {read_as}, which does not exist")
 
     # run in batch on one thread
+    # The output goes straight into the log, so that the transient time that
+    # ngspice writes there can be followed during a long run.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     command = [*shlex.split(ngspice), "-b", deck_path.name]
     print(f"gasket: running {' '.join(command)} in {workdir}", flush=True)
-    result = subprocess.run(command, cwd=workdir, env=environment, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log_path.write_text(result.stdout)
+    with log_path.open("w") as log:
+        result = subprocess.run(command, cwd=workdir, env=environment, stdin=subprocess.DEVNULL,
+                                stdout=log, stderr=subprocess.STDOUT)
+    output = log_path.read_text()
 
     # fail on exit status or any error line
     if result.returncode != 0:
         raise SimulationError(f"{deck_path}: ngspice exited with {result.returncode}, see {log_path}")
-    unloaded = [line.strip() for line in result.stdout.splitlines() if COSIM_MISSING.search(line)]
+    unloaded = [line.strip() for line in output.splitlines() if COSIM_MISSING.search(line)]
     if unloaded:
         raise SimulationError(f"{deck_path}: the logic would not load in d_cosim ({unloaded[0]!r}),"
                               f" so the search ran without it, see {log_path}")
-    bad = [line.strip() for line in result.stdout.splitlines() if FAILURE.match(line)]
+    bad = [line.strip() for line in output.splitlines() if FAILURE.match(line)]
     if bad:
         raise SimulationError(f"{deck_path}: ngspice reported {bad[0]!r}, see {log_path}")
-    return result.stdout
+    return output

@@ -60,11 +60,13 @@ The picture is drawn from the built GDS by `scripts/plot_layout.py` (`make layou
 
 ## Quick start
 
-You need the tools listed under Requirements. On a fresh machine, this runs the whole-circuit band search on transistors at the typical corner:
+You need the tools listed under Requirements. In a fresh clone, this builds what the benches read and runs the whole-circuit band search on transistors at the typical corner:
 
 ```
 make
 ```
+
+It compiles the band search into the Icarus images under `build/logic/`, regenerates the scripted bands deck, draws the core into `build/layout/` and extracts it into `build/extracted/`, and then runs the top bench through `signoff sim` into `build/calibrate/`. The search takes about a quarter of an hour. Because `signoff sim` prints nothing until it ends, `make` reports every 30 s how far the transient has got in simulated time (for example `top/tt: search at 1.234 us of 3.1 us (40%)`), and it exits with the status of `signoff sim`. The other `make` commands that run benches also build what their benches read before they start them.
 
 This runs the unit tests and the sign-off of every configuration in `signoff/`, whose logic bench runs the logic's testbenches:
 
