@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gasket.frequency import WaveformError, rising_crossings  # noqa: E402
 from gasket.raw import RawError, read_raw  # noqa: E402
 from gasket.spice import SimulationError  # noqa: E402
-from wholeip import (REFERENCE_PERIOD, environment, fixed_code, logic_image,  # noqa: E402
+from wholeip import (PAIR_IMAGE, REFERENCE_PERIOD, environment, fixed_code, logic_image,  # noqa: E402
                      preamble, search_logic, simulate)
 
 WINDOW_CYCLES = 8
@@ -114,44 +114,60 @@ def op_start_code16(env):
     return simulate(env, "op_start", body, control, ["f_op_start"])["f_op_start"]
 
 
-def first_decision(env, name, target, image):
-    # From the enabled operating point the search starts at once. The
-    # first window after a power-up reads within settle_error of the
-    # settled frequency (powered_code16), far inside the 100 MHz offset.
+def first_decisions(env, above_target, below_target, image):
+    # One run makes both decisions. The search whose target lies below the
+    # VCO sets the bank, and a second search in the same image counts the
+    # same div_clk against the target above it. Both set code 16 on the same
+    # reference edge and decide on the same edge, so up to its decision the
+    # second search sees exactly the VCO that it would have set itself.
+    # From the enabled operating point the search starts at once. The first
+    # window after a power-up reads within settle_error of the settled
+    # frequency (powered_code16), far inside the 100 MHz offset.
     start = DECISION_START
-    title = f"First search decision, target {target}, from the operating point"
-    body = preamble(env, title, settled=True) + search_logic(target, image, start, RESET_RELEASE)
+    title = f"First search decisions, targets {above_target} and {below_target}, from the operating point"
+    body = preamble(env, title, settled=True)
+    body += search_logic(above_target, image, start, RESET_RELEASE, watch_target=below_target)
 
     # Read the first count 31 reference cycles in, when bit 3 is tried
-    # A 10 ps step cap keeps these runs short. Its frequency error of a few
-    # MHz is small against the 100 MHz offset of the target.
+    # A 10 ps step cap keeps the run short. Its frequency error of a few MHz
+    # is small against the 100 MHz offset of the targets.
     control = [
-        "save outp outn b4 b3 done cal_error",
+        "save outp outn b4 b3 done cal_error watch_band4 watch_band3 watch_done watch_error",
         f"tran 10p {start + 600e-9:.4g} 0 10p",
-        "meas tran decide_at when v(b3)=0.8 rise=1",
-        "let read_at = decide_at + 2n",
-        "meas tran b4_level find v(b4) at=$&read_at",
-        f"meas tran b4_before find v(b4) at={start + 400e-9:.4g}",
-        "meas tran error_level find v(cal_error) at=$&read_at",
-        "meas tran done_level find v(done) at=$&read_at",
         "let vd = v(outp) - v(outn)",
         f"meas tran count_periods trig vd val=0 rise=1 td={start + COUNT_DELAY:.4g}"
         f" targ vd val=0 rise={COUNT_PERIODS + 1} td={start + COUNT_DELAY:.4g}",
         f"let f_count = {COUNT_PERIODS} / count_periods",
-        "let kept = b4_level gt 0.8",
-        "let clean = (b4_before gt 0.8) and (error_level lt 0.8) and (done_level lt 0.8)",
-        f"let decide_after = decide_at - {start:.4g}",
-        'echo "decide_after = $&decide_after"',
-        'echo "kept = $&kept"',
-        'echo "clean = $&clean"',
         'echo "f_count = $&f_count"',
     ]
-    return simulate(env, name, body, control, ["decide_after", "kept", "clean", "f_count"])
+    wanted = ["f_count"]
+    for side in ("above", "below"):
+        band4, band3 = ("b4", "b3") if side == "above" else ("watch_band4", "watch_band3")
+        done, error = ("done", "cal_error") if side == "above" else ("watch_done", "watch_error")
+        control += [
+            f"meas tran decide_at_{side} when v({band3})=0.8 rise=1",
+            f"let read_at = decide_at_{side} + 2n",
+            f"meas tran b4_level_{side} find v({band4}) at=$&read_at",
+            f"meas tran b4_before_{side} find v({band4}) at={start + 400e-9:.4g}",
+            f"meas tran error_level_{side} find v({error}) at=$&read_at",
+            f"meas tran done_level_{side} find v({done}) at=$&read_at",
+            f"let kept_{side} = b4_level_{side} gt 0.8",
+            f"let clean_{side} = (b4_before_{side} gt 0.8) and (error_level_{side} lt 0.8)"
+            f" and (done_level_{side} lt 0.8)",
+            f"let decide_after_{side} = decide_at_{side} - {start:.4g}",
+            f'echo "decide_after_{side} = $&decide_after_{side}"',
+            f'echo "kept_{side} = $&kept_{side}"',
+            f'echo "clean_{side} = $&clean_{side}"',
+        ]
+        wanted += [f"decide_after_{side}", f"kept_{side}", f"clean_{side}"]
+    values = simulate(env, "decisions", body, control, wanted)
+    return {side: {key: values[f"{key}_{side}"] for key in ("decide_after", "kept", "clean")}
+            | {"f_count": values["f_count"]} for side in ("above", "below")}
 
 
 def main():
     env = environment("first")
-    image = logic_image(env)
+    image = logic_image(env, PAIR_IMAGE)
     corner = env["SIGNOFF_CORNER"]
     gate = WINDOW_CYCLES * REFERENCE_PERIOD / 16
 
@@ -171,13 +187,12 @@ def main():
     f_op_start = op_start_code16(env)
     print(f"op_start_offset_mhz = {(f_op_start - f_code16) / 1e6:.2f}")
 
-    # Run the search to its first decision on each side of the VCO
-    above_target = math.floor((f_code16 - OFFSET) * gate)
-    below_target = math.ceil((f_code16 + OFFSET) * gate)
-    results = {}
-    for side, target in (("above", above_target), ("below", below_target)):
-        print(f"first: {corner}: search with target {target}, VCO {side} it", flush=True)
-        results[side] = first_decision(env, f"decision_{side}", target, image)
+    # Run both searches to their first decisions, one on each side of the VCO
+    targets = {"above": math.floor((f_code16 - OFFSET) * gate), "below": math.ceil((f_code16 + OFFSET) * gate)}
+    print(f"first: {corner}: searches with targets {targets['above']} (VCO above) and {targets['below']}"
+          " (VCO below)", flush=True)
+    results = first_decisions(env, targets["above"], targets["below"], image)
+    for side, target in targets.items():
         offset = results[side]["f_count"] - target / gate
         if side == "below":
             offset = -offset

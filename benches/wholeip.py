@@ -11,7 +11,9 @@ from gasket.spice import SimulationError, control_block, run_ngspice
 ROOT = Path.cwd()
 CELLS = ("vco_core", "varactor", "bias", "buffer", "divider", "inductor")
 REFERENCE_PERIOD = 31.25e-9
-IMAGE = ROOT / "build" / "logic" / "band_cal_cosim.vvp"
+LOGIC = ROOT / "build" / "logic"
+IMAGE = "band_cal_cosim.vvp"
+PAIR_IMAGE = "band_cal_pair_cosim.vvp"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -41,14 +43,15 @@ def standard_cells(header):
     raise SimulationError(f"no standard cell library found from {header}")
 
 
-def logic_image(env):
+def logic_image(env, name=IMAGE):
     # Copy the Icarus image into the run folder and name it there by a
     # relative path, because ngspice lower-cases the paths of a netlist and
     # a folder with capitals would hide the image from d_cosim.
-    if not IMAGE.is_file():
-        raise SimulationError(f"{IMAGE} not found, run make logic first")
-    shutil.copyfile(IMAGE, Path(env["SIGNOFF_DIR"]) / "band_cal_cosim.vvp")
-    return "band_cal_cosim.vvp"
+    built = LOGIC / name
+    if not built.is_file():
+        raise SimulationError(f"{built} not found, run make logic first")
+    shutil.copyfile(built, Path(env["SIGNOFF_DIR"]) / name)
+    return name
 
 
 def preamble(env, title, settled, divider=True):
@@ -94,8 +97,23 @@ def fixed_code(code, vtune):
     return lines
 
 
-def search_logic(target, image, start=400e-9, release=150e-9):
-    bits = " ".join("tie_high" if target >> bit & 1 else "0" for bit in reversed(range(10)))
+def target_bits(target):
+    return " ".join("tie_high" if target >> bit & 1 else "0" for bit in reversed(range(10)))
+
+
+def search_logic(target, image, start=400e-9, release=150e-9, watch_target=None):
+    # With watch_target, a second search in the image counts the same div_clk
+    # against that target, and its outputs reach only the watch_ nodes.
+    outputs = ["band4", "band3", "band2", "band1", "band0", "done", "busy", "error"]
+    target_nodes = [f"target{bit}" for bit in reversed(range(10))]
+    logic_inputs = ["clk_ref_d rst_n_d start_d div_clk_d window2 window1 window0", " ".join(target_nodes)]
+    logic_outputs = [f"{name}_d" for name in outputs]
+    driven = [f"band{bit}_drive" for bit in reversed(range(5))] + ["done", "busy", "cal_error"]
+    if watch_target is not None:
+        watch_nodes = [f"watch_{node}" for node in target_nodes]
+        logic_inputs.append(" ".join(watch_nodes))
+        logic_outputs += [f"watch_{name}_d" for name in outputs]
+        driven += [f"watch_{name}" for name in outputs]
     lines = f"""
 * Tune held at mid-rail during the search
 Vtune tune_source 0 0.9
@@ -119,19 +137,25 @@ Xdiv_inv div16 0 0 vdd vdd div_clk sky130_fd_sc_hd__inv_1
 * time step stall.
 abridge_clk [clk_ref rst_n start div_clk] [clk_ref_d rst_n_d start_d div_clk_d] bridge_in
 abridge_window [0 0 0] [window2 window1 window0] bridge_in
-abridge_target [{bits}]
-+ [target9 target8 target7 target6 target5 target4 target3 target2 target1 target0] bridge_in
-.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p
-aband_cal [clk_ref_d rst_n_d start_d div_clk_d window2 window1 window0
-+ target9 target8 target7 target6 target5 target4 target3 target2 target1 target0]
-+ [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d] band_cal_model
-.model band_cal_model d_cosim simulation="ivlng" sim_args=["{image}"] delay=97.3p
-abridge_out [band4_d band3_d band2_d band1_d band0_d done_d busy_d error_d]
-+ [band4_drive band3_drive band2_drive band1_drive band0_drive done busy cal_error] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p
-
-* Band code into the IP
+abridge_target [{target_bits(target)}]
++ [{" ".join(target_nodes)}] bridge_in
 """.splitlines()
+    if watch_target is not None:
+        lines += [f"* Watching search, target {watch_target}",
+                  f"abridge_watch_target [{target_bits(watch_target)}]",
+                  f"+ [{' '.join(watch_nodes)}] bridge_in"]
+    lines += [
+        ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p",
+        "aband_cal [" + "\n+ ".join(logic_inputs) + "]",
+        f"+ [{' '.join(logic_outputs)}] band_cal_model",
+        f'.model band_cal_model d_cosim simulation="ivlng" sim_args=["{image}"] delay=97.3p',
+        f"abridge_out [{' '.join(logic_outputs)}]",
+        f"+ [{' '.join(driven)}] bridge_out",
+        ".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f"
+        " t_rise=100p t_fall=100p",
+        "",
+        "* Band code into the IP",
+    ]
     for bit in reversed(range(5)):
         lines += [f"Rband{bit} band{bit}_drive band{bit} 100",
                   f"Xband{bit}_buf band{bit} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2"]
