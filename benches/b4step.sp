@@ -34,11 +34,15 @@ save v(outp) v(outn) v(xvco.tail_bias) v(vdd)
 
 * Step at 30 ns, the first count window, and the tail bias 4 us after
 * The window opens four reference cycles (125 ns) after the code change and
-* lasts eight (250 ns). One run reads it all with a 20 ps step cap, which is
-* faster than 40 ps (fewer rejected steps) and lowers the window's frequency
-* and the settled one alike. Each run's results are kept as strings, because
-* the next run starts a new plot.
-tran 20p 4.05u 0 20p
+* lasts eight (250 ns). One run reads it all with a 25 ps step cap, which
+* lowers the window's frequency and the settled one alike. Against a 10 ps
+* cap the worst step read 0.058 mV lower at tt (plain runs of this deck,
+* extracted core), for under half the CPU time. At ss_hot a 10 ps cap let
+* tail_bias creep up by 1.1 mV a microsecond, which neither 5 ps nor 20 ps
+* showed over 1.5 us, so 5 ps is the reference there. 30 ps ran no faster.
+* Each run's results are kept as strings, because the next run starts a
+* new plot.
+tran 25p 4.05u 0 25p
 let vdiff = v(outp) - v(outn)
 meas tran bias_before avg v(xvco.tail_bias) from=10n to=28n
 meas tran bias_125 avg v(xvco.tail_bias) from=150n to=160n
@@ -56,7 +60,7 @@ set supply_value = "$&supply"
 
 * Code 16 from the operating point, with the same step cap
 alter @vb4[pwl] = [ 0 $supply_value 1e-6 $supply_value ]
-tran 20p 80n 0 20p
+tran 25p 80n 0 25p
 let vdiff = v(outp) - v(outn)
 meas tran settled_first when vdiff=0 rise=1 from=40n
 meas tran settled_last when vdiff=0 rise=61 from=40n

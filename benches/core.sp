@@ -20,8 +20,10 @@ Rb2 code_source b2 1k
 Rb3 code_source b3 1k
 Rb4 code_source b4 1k
 
-* Start kick
-Ikick outp outn PWL(0 0 5n 0 5.05n 1u 5.1n 0)
+* Strong start kick
+* It brings the tank near full amplitude within 20 ns, where a 1 uA kick
+* took about 60 ns, so the run can end at 80 ns.
+Ikick outp outn PWL(0 0 1n 0 1.05n 2m 1.25n 2m 1.3n 0)
 
 Xcore vdd 0 vmid outp outn tail_bias b0 b1 b2 b3 b4 vco_core
 Xtank outp outn loss inductor
@@ -29,11 +31,14 @@ Xtank outp outn loss inductor
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 5p 150n 0 5p
+tran 5p 80n 0 5p
 
-* Peak after the tank has settled, by 60 ns at every corner
+* Peak over the last 10 ns
+* The kick's excess has decayed to under 0.1 mV by then: the peak read
+* 0.93086 V from 70 to 80 ns against 0.93081 V from 110 to 150 ns after a
+* 1 uA kick at ss_hot, and 1.05009 against 1.05003 V at tt.
 let vdiff = v(outp) - v(outn)
-meas tran vpeak max vdiff from=110n to=150n
+meas tran vpeak max vdiff from=70n to=80n
 echo "vdiff_peak_v = $&vpeak"
 .endc
 .end

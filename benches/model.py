@@ -38,7 +38,14 @@ START = 20e-9
 SLOT = 20e-9
 LONG_SLOT = 40e-9
 WINDOW = 6e-9
-STEP = 10e-12
+
+# Step cap
+# A 15 ps cap reads every transistor frequency about 0.25% lower than a
+# 10 ps cap, and the fit follows it, so the rows hardly move: the worst
+# model error read 0.025% against 0.027% at tt and 0.132% against 0.136% at
+# ss_cold, and the search code error stayed 0 (signoff sim model at both
+# caps, extracted core), for seven tenths of the CPU time.
+STEP = 15e-12
 
 # Block runs
 # A code step leaves the frequency high for a while, by about as much as the

@@ -11,6 +11,7 @@ START = 20e-9
 TUNES = (0.3, 1.5)
 CODES = 32
 WINDOW = 6e-9
+STEP = "15p"
 
 # Code order
 # The codes are stepped in Gray order, one bit at a time, and a step of b3
@@ -78,15 +79,19 @@ def main():
         ".control",
         "set num_threads=1",
         "save v(outp) v(outn)",
-        "* A 10 ps step cap reads every frequency 0.12 to 0.17% low against 5 ps",
-        "* (2.6 to 4.5 MHz at tt, the trapezoidal rule's phase error), and moves",
-        "* the least overlap by 0.1 MHz, at seven tenths of the CPU time.",
+        "* A 15 ps step cap reads every frequency low, by the trapezoidal rule's",
+        "* phase error: against a 10 ps cap, f_low 4.3 MHz lower at tt and 4.7 MHz",
+        "* at ss_cold_lowcap, f_high 6.9 MHz at tt and 6.8 MHz at ss_hot, and the",
+        "* least overlap 0.16 MHz at tt and 0.09 MHz at ss_hot (plain runs of this",
+        "* deck, extracted core), each under a third of its row's margin, for about",
+        "* three quarters of the CPU time. 10 ps itself reads 0.12 to 0.17% low",
+        "* against 5 ps.",
     ]
     for index, tune in enumerate(TUNES):
         deck += ["", f"* Pass at vtune {tune} V"]
         if index:
             deck.append(f"alter vtune dc = {tune}")
-        deck += [f"tran 10p {stop:.6g} 0 10p", "let vdiff = v(outp) - v(outn)"]
+        deck += [f"tran {STEP} {stop:.6g} 0 {STEP}", "let vdiff = v(outp) - v(outn)"]
         deck += measure_lines(tune)
     deck += [".endc", ".end"]
     sys.stdout.write("\n".join(deck) + "\n")
