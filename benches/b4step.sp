@@ -35,13 +35,15 @@ save v(outp) v(outn) v(xvco.tail_bias) v(vdd)
 * Step at 30 ns, the first count window, and the tail bias 4 us after
 * The window opens four reference cycles (125 ns) after the code change and
 * lasts eight (250 ns). One run reads it all with a 25 ps step cap, which
-* lowers the window's frequency and the settled one alike. Against a 10 ps
-* cap the worst step read 0.058 mV lower at tt (plain runs of this deck,
-* extracted core), for under half the CPU time. At ss_hot a 10 ps cap let
-* tail_bias creep up by 1.1 mV a microsecond, which neither 5 ps nor 20 ps
-* showed over 1.5 us, so 5 ps is the reference there. 30 ps ran no faster.
-* Each run's results are kept as strings, because the next run starts a
-* new plot.
+* lowers the window's frequency and the settled one alike. The 4 us change
+* of tail_bias follows the Newton tolerance more than the cap: at the
+* default reltol it ranged from -0.85 to +4.47 mV over caps of 5 to 25 ps at
+* ss_cold_lowcap and from +0.80 to +5.70 mV at ss_hot, where reltol=1e-4
+* held every cap within 1 mV (-0.96 to +0.02 mV and +0.92 to +0.94 mV), at
+* 2.5 to 3 times the CPU time. Against those runs this deck's figure errs by
+* at most +2.1 mV (ss_cold_lowcap) and 0.03 mV at tt, under a third of the
+* row's margin (plain runs of this deck, extracted core). Each run's results are kept as
+* strings, because the next run starts a new plot.
 tran 25p 4.05u 0 25p
 let vdiff = v(outp) - v(outn)
 meas tran bias_before avg v(xvco.tail_bias) from=10n to=28n

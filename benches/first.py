@@ -25,7 +25,7 @@ SETTLED_FROM = 1.3e-6
 # this many periods, in the search runs and in the power-up run alike
 COUNT_DELAY = 200e-9
 COUNT_PERIODS = 500
-# The decision runs start from the enabled operating point
+# The decision run starts from the enabled operating point
 DECISION_START = 60e-9
 RESET_RELEASE = 20e-9
 # band_cal holds code 0 until start and sets code 16 on the third reference
@@ -129,7 +129,8 @@ def first_decisions(env, above_target, below_target, image):
     body += search_logic(above_target, image, start, RESET_RELEASE, watch_target=below_target)
 
     # Read the first count 31 reference cycles in, when bit 3 is tried
-    # A 10 ps step cap keeps the run short. Its frequency error of a few MHz
+    # Keep the 10 ps step cap: with the divider and the logic a 15 ps cap
+    # rejected more steps and ran slower. Its frequency error of a few MHz
     # is small against the 100 MHz offset of the targets.
     control = [
         "save outp outn b4 b3 done cal_error watch_band4 watch_band3 watch_done watch_error",

@@ -82,16 +82,16 @@ The search times are the reference cycles from start to done in the band search 
 
 ## Performance
 
-The figures below come from `signoff run` in the clean-clone CI run of commit b06b4f2, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, its couplings under 0.1 fF moved to ground at both ends, with the varactor, bias, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+The figures below come from `signoff run` in the clean-clone CI run of commit c878c35, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, its couplings under 0.1 fF moved to ground at both ends, with the varactor, bias, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | Worst figure | At | Netlist | Run |
 |---|---|---|---|---|---|
 | Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -114.3 dBc/Hz | ss_cold | extracted core | CI run |
 | Phase noise at tt (stretch) | at most -118 dBc/Hz | -115.9 dBc/Hz, missed | tt | extracted core | CI run |
-| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2968 GHz | ss_cold_lowcap | extracted core | CI run |
-| Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5684 GHz | ss_hot | extracted core | CI run |
-| Least overlap of adjacent bands | at least 0 MHz | 13.15 MHz | ss_hot | extracted core | CI run |
-| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.394 | tt, sample 7 | extracted core with mismatch | CI run |
+| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2921 GHz | ss_cold_lowcap | extracted core | CI run |
+| Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5616 GHz | ss_hot | extracted core | CI run |
+| Least overlap of adjacent bands | at least 0 MHz | 13.06 MHz | ss_hot | extracted core | CI run |
+| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.386 | tt, sample 2 | extracted core with mismatch | CI run |
 | Differential peak amplitude, code 31 | at least 0.8 V | 0.902 V | ss_hot | extracted core | CI run |
 | Start-up to 90% of final amplitude | at most 200 ns | 69.5 ns | ss_hot | extracted core | CI run |
 | Largest voltage across any device's terminals | at most 1.98 V | 2.43 V, missed | ff_cold | extracted core | CI run |
@@ -108,17 +108,17 @@ The figures below come from `signoff run` in the clean-clone CI run of commit b0
 | Varactor replica current (project's own) | 24.8 to 30.3 uA | 26.25 uA | ss_cold | schematic | CI run |
 | Replica source headroom over its Vdsat (project's own) | at least 0 V | 0.089 V | ss_cold_lowcap | schematic | CI run |
 | vdd minus vgb (project's own) | at least 0.2 V | 0.164 V, missed | ss_cold_lowcap | schematic | CI run |
-| tail_bias step when b4 is set (project's own) | at most 10 mV | 1.05 mV | ss_hot | extracted core | CI run |
+| tail_bias step when b4 is set (project's own) | at most 10 mV | 2.11 mV | ss_cold_lowcap | extracted core | CI run |
 | Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core | CI run, core configuration |
 | Model search, worst code error at 2.402, 2.440 and 2.480 GHz | at most 1 code | 0 codes | every corner | model | CI run |
-| Model frequency against the transistors, every code | at most 0.5% | 0.136% | ss_cold | model against extracted core | CI run |
+| Model frequency against the transistors, every code | at most 0.5% | 0.132% | ss_cold | model against extracted core | CI run |
 | Logic bench failures around the model | 0 | 0 | | RTL in Icarus | CI run |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | CI run |
 | Routing violations after the OpenROAD flow | 0 | 0 | | routed netlist | CI run |
 | Worst slack, slow corner, 5% derate | at least 0 ns | 0.491 ns (hold) | ss, -40 C, 1.60 V | routed netlist | CI run |
 | Worst slack, fast corner, 5% derate | at least 0 ns | 0.157 ns (hold) | ff, -40 C, 1.95 V | routed netlist | CI run |
 
-The bands bench steps its transient at up to 10 ps, which reads every frequency 0.12 to 0.17% low, and starts from the enabled operating point, which reads 1.7 to 10.9 MHz low against a settled power-up. Both make the lowest frequency look better and the highest look worse than they are. The bottom of the band at ss_cold_lowcap would still sit near 2.31 GHz, inside its limit.
+The bands bench steps its transient at up to 15 ps, which reads every frequency 0.3 to 0.4% low against 5 ps, and starts from the enabled operating point, which reads 1.7 to 10.9 MHz low against a settled power-up. Both make the lowest frequency look better and the highest look worse than they are. The bottom of the band at ss_cold_lowcap would still sit near 2.31 GHz, inside its limit.
 
 ## Limits and open items
 
@@ -128,13 +128,12 @@ These items are not met or not built yet. Each is listed in the project's pendin
 - Varactor bias headroom. At the slow, cold corners vgb sits 0.164 V below the 1.62 V supply, short of the 0.2 V that the project asks for. The replica's current source still keeps 89 mV over its Vdsat.
 - Varactor C(V) at the top of the tune range. The varactor starts to accumulate at vtune 1.22 to 1.29 V at every corner, so its capacitance stops falling there and rises again above it (see the C(V) plot). The tuning gain between about 1.2 and 1.5 V has not been measured, so your PLL should not rely on it. A change of the varactor's structure is needed to mend it.
 - Phase noise stretch. The estimate at tt is -115.9 dBc/Hz against the stretch goal of -118 dBc/Hz. The tail mirror device is the largest single source (see the noise plot).
-- CI time. The full sign-off takes 40.2 minutes of wall time and 246.4 CPU-minutes on 8 cores, against a budget of 30 minutes and 150 CPU-minutes.
 
 ## Plots
 
 ![Band map at tt](bands_tt.png)
 
-The band map shows each code's frequency at vtune 0.3 and 1.5 V at tt. It spans 2.196 to 2.640 GHz with at least 16.0 MHz of overlap between neighbouring codes. It comes from the bands bench at tt in the CI run on the extracted core, drawn by `scripts/plot_bands.py`.
+The band map shows each code's frequency at vtune 0.3 and 1.5 V at tt. It spans 2.192 to 2.634 GHz with at least 15.8 MHz of overlap between neighbouring codes. It comes from the bands bench at tt in the CI run on the extracted core, with a 15 ps step, drawn by `scripts/plot_bands.py`.
 
 ![Varactor C(V) over the corners](cv_corners.png)
 
@@ -142,11 +141,11 @@ The varactor pair's capacitance across the tank at 2.44 GHz, as biased by the re
 
 ![Phase-noise contributions at tt](noise_tt.png)
 
-The largest contributions to the phase noise at 1 MHz, at 2.440 GHz on code 12 at vtune 0.72 V, put the tail mirror device on top, about 3 dB below the -115.9 dBc/Hz total. It is an ISF estimate from the pnoise bench at tt in the CI run on the extracted core (3.8 CPU-minutes), drawn by `scripts/plot_noise.py`.
+The largest contributions to the phase noise at 1 MHz, at 2.440 GHz on code 12 at vtune 0.72 V, put the tail mirror device on top, about 3 dB below the -115.9 dBc/Hz total. It is an ISF estimate from the pnoise bench at tt in the CI run on the extracted core (3.0 CPU-minutes), drawn by `scripts/plot_noise.py`.
 
 ![Start-up at tt](startup_tt.png)
 
-The start-up shows the differential peak on code 31 at vtune 0.3 V after en rises at 20 ns. It reaches 90% of its final 1.02 V 59 ns after enable. It comes from the startup bench at tt in the CI run on the extracted core, with a 10 ps step (0.8 CPU-minutes), drawn by `scripts/plot_startup.py`.
+The start-up shows the differential peak on code 31 at vtune 0.3 V after en rises at 20 ns. It reaches 90% of its final 1.02 V 59 ns after enable. It comes from the startup bench at tt in the CI run on the extracted core, with a 10 ps step (0.7 CPU-minutes), drawn by `scripts/plot_startup.py`.
 
 ![Layout of the core](layout.png)
 

@@ -118,3 +118,15 @@ The flow bench refused any work folder inside the project, to keep the flow's ou
 ## settle_error compared two different runs
 
 The settle_error row took the first count window from a search run after a power-up, with the divider, the logic and its band buffers, and the settled value from a separate power-up run with the divider's clock load, tied code bits and a fixed 10 ps step, where the divider held the search run's step near 9.5 ps. It read 1.50 MHz at ff_cold (CI run of d76df75). Both windows are now read in the one power-up run, which holds code 0 until the moment the search sets code 16 (b4 crossed mid-supply 471.0 ns after enable in a search run at tt), and the row reads 0.02 MHz at ff_cold and at most 0.41 MHz, at ss_cold (CI run of b06b4f2). Which of the differences between the two runs made the 1.50 MHz was not run apart.
+
+## The README's first command stopped in a fresh clone
+
+`make` ran the top bench through `signoff sim` before anything had built the extracted core, because only `make check` depended on the extraction, so in a fresh clone it stopped at once. The calibrate target now depends on the extraction as well as the logic images and the scripted decks, and `tests/test_make.py` dry-runs every make command that the README and the datasheet give in a clean copy and fails when a build file that its runs read is built by no earlier command.
+
+## A larger step cap slowed the search runs
+
+The search decks (divider and logic in d_cosim) ran 300 ns in 78 s with a 15 ps step cap against 60 s with 10 ps, because the cap was no longer what held the step near the divider's edges and 12402 steps were rejected against 3579 (plain runs of the decision deck at tt, extracted core). The search runs keep the 10 ps cap. Their cost was cut by making both first decisions in one run instead.
+
+## The b4step bench's 4 us reading followed the Newton tolerance
+
+Against a 10 ps step cap the b4step bench read 5.70 mV at ss_hot 4 us after the b4 step, where its 20 ps run read 0.80 mV, and at ss_cold_lowcap the change of tail_bias 4 us after the step ranged from -0.85 to +4.47 mV over caps of 5, 10, 20 and 25 ps. With reltol=1e-4 every cap read within 1 mV (-0.96 to +0.02 mV at ss_cold_lowcap, +0.92 to +0.94 mV at ss_hot), at 2.5 to 3 times the CPU time (plain runs of the deck, extracted core), so the likely cause is the error that the default Newton tolerance (reltol 1e-3) leaves at each time step, integrated by the 25 us filter on tail_bias over some 160,000 steps. The bench keeps the default tolerance with a 25 ps cap, whose figure errs by at most +2.1 mV against the tighter runs, under a third of the row's margin (3.0 mV). Whether the other long runs (the first bench's power-up run, top) carry such a drift was not run.
