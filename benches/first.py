@@ -142,9 +142,9 @@ def first_decisions(env, above_target, below_target, image):
         'echo "f_count = $&f_count"',
     ]
     wanted = ["f_count"]
-    for side in ("above", "below"):
-        band4, band3 = ("b4", "b3") if side == "above" else ("watch_band4", "watch_band3")
-        done, error = ("done", "cal_error") if side == "above" else ("watch_done", "watch_error")
+    nodes = {"above": ("b4", "b3", "done", "cal_error"),
+             "below": ("watch_band4", "watch_band3", "watch_done", "watch_error")}
+    for side, (band4, band3, done, error) in nodes.items():
         control += [
             f"meas tran decide_at_{side} when v({band3})=0.8 rise=1",
             f"let read_at = decide_at_{side} + 2n",
