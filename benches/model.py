@@ -44,7 +44,10 @@ WINDOW = 6e-9
 # 10 ps cap, and the fit follows it, so the rows hardly move: the worst
 # model error read 0.025% against 0.027% at tt and 0.132% against 0.136% at
 # ss_cold, and the search code error stayed 0 (signoff sim model at both
-# caps, extracted core), for seven tenths of the CPU time.
+# caps, extracted core), for seven tenths of the CPU time. The planted MSB
+# fault's search now misses by 8 codes at ss_hot and by none at tt, where
+# 10 ps missed by 7 codes at both: which channels fall where its bands fold
+# over hangs on a few MHz.
 STEP = 15e-12
 
 # Block runs
