@@ -42,8 +42,8 @@ save v(outp) v(outn) v(xvco.tail_bias) v(vdd)
 * held every cap within 1 mV (-0.96 to +0.02 mV and +0.92 to +0.94 mV), at
 * 2.5 to 3 times the CPU time. Against those runs this deck's figure errs by
 * at most +2.1 mV (ss_cold_lowcap) and 0.03 mV at tt, under a third of the
-* row's margin (plain runs of this deck, extracted core). Each run's results are kept as
-* strings, because the next run starts a new plot.
+* row's margin (plain runs of this deck, extracted core). Each run's results
+* are kept as strings, because the next run starts a new plot.
 tran 25p 4.05u 0 25p
 let vdiff = v(outp) - v(outn)
 meas tran bias_before avg v(xvco.tail_bias) from=10n to=28n

@@ -10,13 +10,9 @@ LOGIC_IVERILOG := iverilog -g2012 -Wall
 # Icarus images loaded by d_cosim
 logic: $(LOGIC_BUILD)/band_cal_cosim.vvp $(LOGIC_BUILD)/band_cal_pair_cosim.vvp
 
-$(LOGIC_BUILD)/band_cal_cosim.vvp: rtl/band_cal_cosim.sv $(LOGIC_RTL)
+$(LOGIC_BUILD)/%.vvp: rtl/%.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
-	$(LOGIC_IVERILOG) -s band_cal_cosim -o $@ rtl/band_cal_cosim.sv $(LOGIC_RTL)
-
-$(LOGIC_BUILD)/band_cal_pair_cosim.vvp: rtl/band_cal_pair_cosim.sv $(LOGIC_RTL)
-	@mkdir -p $(@D)
-	$(LOGIC_IVERILOG) -s band_cal_pair_cosim -o $@ rtl/band_cal_pair_cosim.sv $(LOGIC_RTL)
+	$(LOGIC_IVERILOG) -s $* -o $@ $< $(LOGIC_RTL)
 
 # Testbenches of the logic, as the logic bench runs them
 logic-test:
