@@ -121,7 +121,7 @@ The landed circuit was reviewed again from its netlists, its benches and wavefor
    * - DR15
      - ``.ci/run`` took about 51 minutes on 8 cores before any extraction.
      - Benches start from the operating point, the bands bench runs two tune passes with a 10 ps step cap, the core faults run on the short core bench, benches save only what they read, pnoise runs one simulation at a time, the extracted core's fingers are merged, the benches that read nothing behind the buffer carry the divider's clock load in place of the divider, and b4step reads its 4 us in one 20 ps run. Since then the extracted core's couplings under 0.1 fF are lumped to ground at both ends, the first bench's decisions start from the operating point with settle_error read within its power-up run, the search decks drive the logic's inputs without standard-cell buffers, the startup bench steps at 10 ps and top ends 70 ns after its final read.
-     - ``.ci/run`` prints its wall and CPU time at its end, and the README's cost table. The clean-clone run of b06b4f2 took 34.8 min and 199.4 CPU-minutes against 30 and 150, unmet. DR23 brought it within both.
+     - ``.ci/run`` prints its wall and CPU time at its end, and the README's cost table. The clean-clone run of b06b4f2 took 34.8 min and 199.4 CPU-minutes against 30 and 150, unmet. DR23 brought it within both in four of five clean-clone runs, and ``signoff/pending`` keeps the budget for the fifth (158.2 CPU-minutes).
    * - DR16
      - With slow devices and low MIM the bottom of the band sat at 2.382 GHz, above 2.36 GHz.
      - A fifth corner, ss_cold_lowcap, and a 5.2 um bank unit.
@@ -155,7 +155,7 @@ The landed project was reviewed for what a user and a smaller CI machine meet: t
    * - DR23
      - The clean-clone ``.ci/run`` of df7189c took 33.5 min and 193.8 CPU-minutes on 8 cores. On a machine with two cores, where signoff runs two simulations at a time, the same run needs at least 97 minutes of the 120 that CI allows.
      - The first bench makes both first decisions in one run: a second band search in the same Icarus image counts the same div_clk against the other target, and up to its first decision sees exactly the VCO that it would have set itself (``tests/test_cosim.py`` checks both searches' decisions in both orders on a tank stand-in). The core bench starts with the strong kick and ends at 80 ns (within 0.1 mV of its 150 ns reading at tt and ss_hot). The bands and model runs step at 15 ps and b4step at 25 ps, each deck stating its error at tt and the row's worst corner against finer runs (for b4step, a tighter Newton tolerance), under a third of the row's margin. The search runs keep 10 ps, because a 15 ps cap made them slower. The project's rows are listed longest run first.
-     - The clean-clone ``.ci/run`` of c878c35 took 25.2 min and 140.6 CPU-minutes on 8 cores, and those of e614b3d and d24f462, with the same decks, 25.4 and 26.0 min and 138.0 and 146.9 CPU-minutes with the same figures, each with the verdicts of df7189c: the same two rows open, 5 of 5 faults caught on the whole IP and 2 of 3 on the core, with no_b4_segment the listed miss. The README's cost table gives each bench's cost in that run.
+     - The clean-clone ``.ci/run`` of c878c35 took 25.2 min and 140.6 CPU-minutes on 8 cores, and those of e614b3d and d24f462, with the same decks, 25.4 and 26.0 min and 138.0 and 146.9 CPU-minutes with the same figures, each with the verdicts of df7189c. A fifth run with the same decks, of b64c2b4, took 28.2 min and 158.2 CPU-minutes on a slower host, over 150, so the budget stays in ``signoff/pending``. Every run kept the verdicts of df7189c: the same two rows open, 5 of 5 faults caught on the whole IP and 2 of 3 on the core, with no_b4_segment the listed miss. The README's cost table gives each bench's cost in that run.
    * - DR24
      - In a fresh clone ``make`` ran ``signoff sim signoff/vco.toml top`` before anything had built the extracted core and its GDS, because only ``make check`` depended on the extraction, so the README's first command stopped at once. It also printed nothing for the quarter of an hour that the search takes.
      - The calibrate target depends on the extraction, the logic images and the scripted decks, and runs signoff through ``scripts/follow_sim.py``, which prints the simulated time reached every 30 s and exits with signoff's status.

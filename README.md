@@ -132,7 +132,7 @@ The start-up bench, the top bench and the first bench's power-up run enable the 
 | logic | the sequencer's and band search's testbenches in Icarus | once | 0.1 |
 | flow | the stock OpenROAD flow on vco_cal and timing at the slow and fast corners | once | 3.0 of wall time on two cores |
 
-Each figure is one run's time in the clean-clone `.ci/run` of commit c878c35, behind the results, from its run folders (first to last file written; every run is one ngspice at a time, 8 runs at once), except model, which prints the CPU time of its two runs side by side. That run took 25.2 minutes of wall time and 140.6 CPU-minutes on 8 cores, within 30 minutes and 150 CPU-minutes, and the clean-clone runs of e614b3d and d24f462, whose decks are the same, took 25.4 and 26.0 minutes and 138.0 and 146.9 CPU-minutes with the same figures. Every bench of the last run took 5 to 10% longer than in the one before, so expect the CPU time to vary that much with the host's load. By bench the sums were first 36, bands 28, b4step 23, top 13, pnoise 11, model 8.5 and its MSB fault 6.6, and the core configuration about 6 CPU-minutes. The whole IP's runs took 18.9 minutes, where top started 5.5 minutes in and ended at 18.8 minutes; its faults took 4.1 minutes, and the core configuration followed in 1.5 minutes. On two cores signoff runs two simulations at a time, so the same run needs at least 70 minutes there.
+Each figure is one run's time in the clean-clone `.ci/run` of commit c878c35, behind the results, from its run folders (first to last file written; every run is one ngspice at a time, 8 runs at once), except model, which prints the CPU time of its two runs side by side. That run took 25.2 minutes of wall time and 140.6 CPU-minutes on 8 cores, within 30 minutes and 150 CPU-minutes, and the clean-clone runs of e614b3d and d24f462, whose decks are the same, took 25.4 and 26.0 minutes and 138.0 and 146.9 CPU-minutes with the same figures. A fifth run, of b64c2b4 with the same decks, took 28.2 minutes and 158.2 CPU-minutes, over the budget, with every bench 10 to 30% longer than in the run of e614b3d on the same host. The CPU time varies that much with the host's load, so the budget stands in `signoff/pending` with these runs. By bench the sums were first 36, bands 28, b4step 23, top 13, pnoise 11, model 8.5 and its MSB fault 6.6, and the core configuration about 6 CPU-minutes. The whole IP's runs took 18.9 minutes, where top started 5.5 minutes in and ended at 18.8 minutes; its faults took 4.1 minutes, and the core configuration followed in 1.5 minutes. On two cores signoff runs two simulations at a time, so the same run needs at least 70 minutes there.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings, and `doc/crossings.md` records what it gave.
 

@@ -127,6 +127,7 @@ These items are not met or not built yet. Each is listed in the project's pendin
 - Device stress. At ff_cold some devices see up to 2.43 V against the specification's 1.98 V limit. In steady oscillation the tank devices stay within 1.973 V. The excess comes from bank-code changes, where a bank bias line on the drawn core is coupled to the b4 line and swings to -0.45 V, which puts 2.43 V across a bank select pfet, and from the divider and buffer, whose clock edges overshoot the rails (2.29 V). The stress bench printed this split at ff_cold on the extracted core in the same CI run. This is the third attempt at this row, and the layout's coupling is not mended yet. Expect the worst stress at 1.98 V and cold while the band code changes.
 - Varactor bias headroom. At the slow, cold corners vgb sits 0.164 V below the 1.62 V supply, short of the 0.2 V that the project asks for. The replica's current source still keeps 89 mV over its Vdsat.
 - Varactor C(V) at the top of the tune range. The varactor starts to accumulate at vtune 1.22 to 1.29 V at every corner, so its capacitance stops falling there and rises again above it (see the C(V) plot). The tuning gain between about 1.2 and 1.5 V has not been measured, so your PLL should not rely on it. A change of the varactor's structure is needed to mend it.
+- CI time. Clean-clone runs of the sign-off took 138.0 to 158.2 CPU-minutes and 25.2 to 28.2 minutes of wall time on 8 cores with the same decks, against a budget of 150 CPU-minutes and 30 minutes, so a run on a slow host can miss it.
 - Phase noise stretch. The estimate at tt is -115.9 dBc/Hz against the stretch goal of -118 dBc/Hz. The tail mirror device is the largest single source (see the noise plot).
 
 ## Plots
