@@ -17,17 +17,18 @@ Rtune vtune_source vtune 1k
 Vprobe_p outp 0 dc {0.65*vdd} ac 0.5
 Vprobe_n outn 0 dc {0.65*vdd} ac 0.5 180
 
-Xbias vdd 0 iref en vmid tail_bias vgb bias
-Xvaractor vdd 0 outp outn vtune vgb varactor
+Xbias vdd 0 iref en vmid tail_bias vgb vbody bias
+Xvaractor vdd 0 outp outn vtune vgb vbody varactor
 
 * Tail gates (1425 um2 of gate, about 12 pF) and wire load
 Ctail tail_bias 0 12p
 Cvgb vgb 0 10f
+Cvbody vbody 0 10f
 
 * Copy of the replica's current source, for its current and Vdsat
 Vcopy_gate copy_gate 0 0
 Vcopy_drain copy_drain 0 0
-Xcopy copy_drain copy_gate vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+Xcopy copy_drain copy_gate vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=2 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
 
 .control
 set num_threads=1
@@ -40,7 +41,9 @@ set room_value = $&room
 let vmid_current = (v(vmid) - v(vmid_source)) / 1k * 1e6
 let gate_bias = v(xbias.vg_mirror)
 let drain_bias = v(xbias.replica)
+let vbody_op = v(vbody)
 echo "vgb_v = $&vgb_op"
+echo "vbody_v = $&vbody_op"
 echo "vgb_headroom_v = $room_value"
 echo "vmid_current_ua = $&vmid_current"
 alter vcopy_gate dc = $&gate_bias
@@ -113,21 +116,21 @@ echo "c_1v5_ff = $&c_high"
 * Monotonic over the swing at both tune ends
 * A 1.25 V differential peak puts 0.625 V on each tank side, scaled by the
 * coupling to the gate. The C(V) must keep falling with vtune over the tune
-* range widened by that swing on each side. The least capacitance marks the
-* onset of accumulation, and the fold is how far C climbs back above it.
+* range widened by that swing on each side. The fold is how far C climbs
+* back above the least value met so far, zero for a monotonic curve.
 let swing = 0.625 * vecmax(coupling)
 let lowest = 0.3 - swing
 let highest = 1.5 + swing
-let least = 0
 let fold = 0
+let least = 1e9
 let k = 0
 while k < points
   if tune[k] >= lowest
     if tune[k] <= highest
-      if capacitance[k] < capacitance[least]
-        let least = k
+      if capacitance[k] < least
+        let least = capacitance[k]
       end
-      let climb = capacitance[k] - capacitance[least]
+      let climb = capacitance[k] - least
       if climb > fold
         let fold = climb
       end
@@ -135,11 +138,7 @@ while k < points
   end
   let k = k + 1
 end
-let onset = tune[least]
-let margin = onset - highest
 echo "gate_swing_v = $&swing"
-echo "accumulation_onset_v = $&onset"
-echo "monotonic_margin_v = $&margin"
 echo "cv_fold_ff = $&fold"
 
 * Print the curve for the datasheet plot

@@ -33,10 +33,14 @@ RECORD_TUNES = (0.6, 1.2)
 # Every pass starts from the enabled operating point with the kick, and each
 # slot is read over 10 periods at its end. A step of b3 or b4 gets a long
 # slot, because the frequency settles slowly after many units switch (see
-# the block runs below). The tune passes' single step keeps a short slot.
+# the block runs below). A pass that holds one code has no step to settle
+# from and ends 10 ns after the start: read at 24 to 30 ns, code 31's tuning
+# gains stayed within 0.7 MHz/V of a read at 34 to 40 ns at ss_hot (scratch
+# runs, extracted core).
 START = 20e-9
 SLOT = 20e-9
 LONG_SLOT = 40e-9
+SINGLE_SLOT = 10e-9
 WINDOW = 6e-9
 
 # Step cap
@@ -58,15 +62,21 @@ STEP = 15e-12
 # at ss_hot (signoff sim model, extracted core).
 # Both runs therefore step one bit at a time where they can: the check run
 # walks the codes in Gray order, and the fit run reaches each bit alone from
-# a neighbour that differs in a smaller bit and ends on code 31. Every pass
-# starts at code 0, as the check run does, because the 25 us tail filter
-# keeps the state of that start through a run. The tune passes step
-# straight to code 31, the same way at every tune, so that the step's offset
-# falls into the code's own base in the C(V) fit.
+# a neighbour that differs in a smaller bit and ends on code 31. It starts
+# at code 0, as the check run does, because the 25 us tail filter keeps the
+# state of that start through a run.
 BIT_PASS = (MID_TUNE, (0, 1, 3, 2, 6, 4, 12, 8, 24, 16, 31), True)
 BIT_CODES = (0, 1, 2, 4, 8, 16)
-TUNES = (0.3, 0.6, MID_TUNE, 1.2, 1.5)
-TUNE_CODES = (0, 31)
+
+# Tune passes
+# Code 31, the lowest tuning gain, at every tune from 0.3 to 1.5 V in 0.1 V
+# steps, each pass from its own operating point, so that the gain is read
+# settled, as a loop that moves vtune slowly sees it. Stepping vtune every
+# 10 ns in one run read the gain up to 5 MHz/V off at tt, because the
+# varactor gates recover from each step through 20 kOhm and 1.6 pF.
+TUNES = tuple(round(0.3 + 0.1 * step, 1) for step in range(13))
+TUNE_CODE = 31
+TUNE_CODES = (TUNE_CODE,)
 FIT_PASSES = (BIT_PASS, *((tune, TUNE_CODES, False) for tune in TUNES))
 CHECK_CODES = tuple(gray_order(CODES))
 
@@ -96,7 +106,8 @@ SETTLING = {
 
 def pass_starts(codes, settle):
     """Start of each slot of a pass and the end of the last"""
-    return slot_starts(codes, START, SLOT, LONG_SLOT, settle)
+    slot = SINGLE_SLOT if len(codes) == 1 else SLOT
+    return slot_starts(codes, START, slot, LONG_SLOT, settle)
 
 
 def bit_levels(codes, settle, bit, high):
@@ -125,6 +136,8 @@ def deck(env, title, passes):
                 control.append(f"alter @vb{bit}[pwl] = [ {text} ]")
         starts = pass_starts(codes, settle)
         control += [f"tran {STEP:.3g} {starts[-1]:.6g} 0 {STEP:.3g}", "let vdiff = v(outp) - v(outn)"]
+
+        # Print kHz above 2 GHz, because echo keeps six digits
         for index in range(len(codes)):
             stop = starts[index + 1]
             begin = stop - WINDOW
@@ -133,13 +146,17 @@ def deck(env, title, passes):
                 f"meas tran last when vdiff=0 rise=11 from={begin:.6g}",
                 f"meas tran top max vdiff from={begin:.6g} to={stop:.6g}",
                 f"meas tran bottom min vdiff from={begin:.6g} to={stop:.6g}",
-                "let frequency = 10 / (last - first)",
+                "let offset = (10 / (last - first) - 2e9) / 1e3",
                 "let swing = (top - bottom) / 2",
-                f'echo "f_{number}_{index} = $&frequency"',
+                f'echo "f_{number}_{index}_khz = $&offset"',
                 f'echo "a_{number}_{index} = $&swing"',
             ]
-            wanted += [f"f_{number}_{index}", f"a_{number}_{index}"]
+            wanted += [f"f_{number}_{index}_khz", f"a_{number}_{index}"]
     return body, control, wanted
+
+
+def reading_hz(values, number, index):
+    return 2e9 + 1e3 * values[f"f_{number}_{index}_khz"]
 
 
 def timed_simulation(env, name, body, control, wanted):
@@ -151,7 +168,7 @@ def timed_simulation(env, name, body, control, wanted):
 
 
 def block_runs(env, corner):
-    fit_deck = deck(env, f"Model fit run at {corner}: each bit alone at mid-tune, codes 0 and 31 over the tune range",
+    fit_deck = deck(env, f"Model fit run at {corner}: each bit alone at mid-tune, code 31 over the tune range",
                     FIT_PASSES)
     check_deck = deck(env, f"Model check run at {corner}: every code at mid-tune in Gray order",
                       [(MID_TUNE, CHECK_CODES, True)])
@@ -169,9 +186,9 @@ def block_runs(env, corner):
           f" check run {check_cpu:.1f} s of CPU ({check_wall:.1f} s wall)", flush=True)
 
     # Readings of each pass in code order
-    passes = [[(code, fit_values[f"f_{number}_{index}"], fit_values[f"a_{number}_{index}"])
+    passes = [[(code, reading_hz(fit_values, number, index), fit_values[f"a_{number}_{index}"])
                for index, code in enumerate(codes)] for number, (_, codes, _) in enumerate(FIT_PASSES)]
-    transistors = {code: (check_values[f"f_0_{index}"], check_values[f"a_0_{index}"])
+    transistors = {code: (reading_hz(check_values, 0, index), check_values[f"a_0_{index}"])
                    for index, code in enumerate(CHECK_CODES)}
     return passes, transistors
 
@@ -179,7 +196,7 @@ def block_runs(env, corner):
 def fit(passes, corner):
     for (tune, _, _), readings in zip(FIT_PASSES, passes):
         for code, frequency, amplitude in readings:
-            print(f"model: {corner}: fit run at {tune:.1f} V: code {code:2d}: {frequency / 1e9:.5f} GHz,"
+            print(f"model: {corner}: fit run at {tune:.1f} V: code {code:2d}: {frequency / 1e9:.6f} GHz,"
                   f" {amplitude:.3f} V peak")
     bits = {code: (frequency, amplitude) for code, frequency, amplitude in passes[0] if code in BIT_CODES}
     full = next(frequency for code, frequency, _ in passes[0] if code == 31)
@@ -199,11 +216,21 @@ def fit(passes, corner):
           f" worst residual {quality['residual_f'] * 1e15:.2f} fF")
     steps = ", ".join(f"{parameters[f'c_bit{bit}_f'] * 1e15:.2f}" for bit in range(5))
     print(f"model: {corner}: C0 {parameters['c0_f'] * 1e15:.1f} fF, bits 0 to 4: {steps} fF")
-    for tune, frequency in zip(TUNES, tune_frequencies[0]):
-        predicted = tank_frequency(parameters, 0, tune)
-        print(f"model: {corner}: code 0 at {tune:.1f} V: fit run {frequency / 1e9:.5f} GHz, model equations"
-              f" {predicted / 1e9:.5f} GHz ({(predicted / frequency - 1) * 100:+.3f} %)")
+    for tune, measured in zip(TUNES, tune_frequencies[TUNE_CODE]):
+        predicted = tank_frequency(parameters, TUNE_CODE, tune)
+        print(f"model: {corner}: code {TUNE_CODE} at {tune:.1f} V: fit run {measured / 1e9:.6f} GHz, model"
+              f" equations {predicted / 1e9:.6f} GHz ({(predicted / measured - 1) * 100:+.3f} %)")
     return parameters
+
+
+def tuning_gains(passes, corner):
+    """Least and largest tuning gain of code 31 between neighbouring tunes, in MHz/V"""
+    readings = [next(frequency for code, frequency, _ in readings if code == TUNE_CODE) for readings in passes[1:]]
+    gains = []
+    for low, high, low_frequency, high_frequency in zip(TUNES, TUNES[1:], readings, readings[1:]):
+        gains.append((high_frequency - low_frequency) / (high - low) / 1e6)
+        print(f"model: {corner}: code {TUNE_CODE}, vtune {low:.1f} to {high:.1f} V: {gains[-1]:.2f} MHz/V")
+    return min(gains), max(gains)
 
 
 def agreement(parameters, transistors, corner, workdir):
@@ -278,16 +305,28 @@ def write_record(path, header, columns, rows):
     return missed
 
 
-def revision():
+def clean_commit():
+    """Short hash of HEAD, or None while tracked files differ from it"""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, stdout=subprocess.PIPE,
-                            text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, stdout=subprocess.PIPE, text=True).stdout
-    return f"commit {commit}" + (" with uncommitted changes" if changed.strip() else "")
+                            text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             stdout=subprocess.PIPE, text=True).stdout
+    return commit if commit and not changed.strip() else None
 
 
 def records(source, out):
     source, out = Path(source), Path(out)
-    searched_on = revision()
+
+    # Both the model-sim run and the searches must be of the committed tree
+    commit = clean_commit()
+    if commit is None:
+        raise ModelError("the tree has uncommitted changes; commit them, then run make model-sim and"
+                         " make model-records")
+    stamp = source / "commit"
+    simulated = stamp.read_text().strip() if stamp.is_file() else None
+    if simulated != commit:
+        raise ModelError(f"{source} holds no make model-sim run of commit {commit}"
+                         f" ({'none' if simulated is None else simulated} found); run make model-sim first")
     workdir = ROOT / "build" / "model-records"
     workdir.mkdir(parents=True, exist_ok=True)
     out.mkdir(parents=True, exist_ok=True)
@@ -301,7 +340,7 @@ def records(source, out):
         if not (folder / "vco_params.txt").is_file() or not (folder / "transistor_codes.txt").is_file():
             raise ModelError(f"{folder} holds no parameter files of the model bench, run make model-sim first")
         copies[corner] = out / f"model_params_{corner}.txt"
-        copies[corner].write_text(f"# Copied from {folder} by make model-records\n"
+        copies[corner].write_text(f"# Copied by make model-records from the make model-sim run of commit {commit}\n"
                                   + (folder / "vco_params.txt").read_text())
         read_parameters(copies[corner])
         transistors[corner] = read_transistor_codes(folder / "transistor_codes.txt")
@@ -320,8 +359,8 @@ def records(source, out):
                      "pass" if error <= 1 else "miss"))
     header = [
         "Band search on the model at every BLE channel, vtune 0.9 V, 128-cycle window",
-        f"Written by benches/model.py (make model-records) from the model bench's files in {source}",
-        f"The searches ran on {searched_on}.",
+        f"Written by benches/model.py (make model-records) from the files of make model-sim, both run on"
+        f" commit {commit}.",
         "The parameters are the copies model_params_CORNER.txt beside this record.",
         "A search passes when it lands within one code of the code whose transistor frequency at",
         "mid-tune (the bench's check run, extracted core) lies nearest the channel.",
@@ -345,8 +384,8 @@ def records(source, out):
                      f"{frequencies[result['band']] / 1e6:.1f}", nearest, error, "pass" if error <= 1 else "miss"))
     header = [
         "Band search on the model at every BLE channel with vtune held at 0.6 and 1.2 V, 128-cycle window",
-        f"Written by benches/model.py (make model-records) from the model bench's files in {source}",
-        f"The searches ran on {searched_on}.",
+        f"Written by benches/model.py (make model-records) from the files of make model-sim, both run on"
+        f" commit {commit}.",
         "The parameters are the copies model_params_CORNER.txt beside this record. Off mid-tune the",
         "model's C(V) fit is the only reference, so a search passes when it lands within one code of",
         "the code whose model frequency at that tune lies nearest the channel.",
@@ -371,6 +410,10 @@ def main():
     lines = [f"# Transistor frequency at vtune {MID_TUNE} V at {corner}, written by benches/model.py from"
              " its check run", *(f"{code} {transistors[code][0]:.9e}" for code in range(CODES))]
     (workdir / "transistor_codes.txt").write_text("\n".join(lines) + "\n")
+
+    least, largest = tuning_gains(passes, corner)
+    print(f"tune_gain_min_mhz_per_v = {least:.2f}")
+    print(f"tune_gain_max_mhz_per_v = {largest:.2f}", flush=True)
 
     # Model against the transistors, then the search
     started = resource.getrusage(resource.RUSAGE_CHILDREN)

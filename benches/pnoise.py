@@ -69,11 +69,12 @@ GAP_CYCLES = 6
 MODEL_MARGIN_DB = 20
 
 # Slow path
-# The bias and varactor blocks reach the frequency only through the tail gates
-# and the varactor gates. Impulses on those nodes keep moving the frequency for
-# the whole of a run, so their sources are stepped in DC instead of injected.
+# The bias and varactor blocks reach the frequency only through the tail gates,
+# the varactor gates and the varactor body. Impulses on those nodes keep moving
+# the frequency for the whole of a run, so their sources are stepped in DC
+# instead of injected.
 SLOW_BLOCKS = ("xvco.xbias.", "xvco.xvaractor.")
-CONTROL_NODES = ("xvco.tail_bias", "xvco.xvaractor.gate_p", "xvco.xvaractor.gate_n")
+CONTROL_NODES = ("xvco.tail_bias", "xvco.xvaractor.gate_p", "xvco.xvaractor.gate_n", "xvco.vbody")
 LOW_FREQUENCY = 1.0
 
 
@@ -525,7 +526,7 @@ def main():
     print("# left out: segment and dump switches, clear bits' tail segments (their current goes to"
           " vdd), off bank switches, bank select devices, the buffer's second stage and dummy load,"
           " the divider's clock load, bench source resistors, the bias and varactor blocks' noise near the"
-          " carrier, and slow paths other than tail_bias and the varactor gates")
+          " carrier, and slow paths other than tail_bias and the varactor gates and body")
     print(f"# wall time {elapsed:.0f} s, cpu time {cpu:.0f} s, {searched} search, {stepped} static"
           f" and {isf.runs} ISF runs")
     print(f"f_osc_ghz = {isf.frequency / 1e9:.5f}")

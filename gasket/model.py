@@ -96,9 +96,12 @@ def fit_varactor(tunes, frequencies, inductance, loss=0.0):
         return np.concatenate([(base + shape - measured[code]) * 1e15
                                for base, code in zip(vector[3:], codes)])
 
+    # Scale each unknown to its size, because capacitances near 1e-13 F beside
+    # volts near 1 stopped the solver on its step tolerance far from the fit
     lower = [0.0, tunes[0], 0.02, *([0.0] * len(codes))]
     upper = [np.inf, tunes[-1], 5.0, *([np.inf] * len(codes))]
-    result = least_squares(residuals, start, bounds=(lower, upper))
+    scale = [max(abs(swing), 1e-15), 0.1, 0.1, *(max(abs(value), 1e-15) for value in start[3:])]
+    result = least_squares(residuals, start, bounds=(lower, upper), x_scale=scale)
     if not result.success:
         raise ModelError(f"C(V) fit did not converge: {result.message}")
     span, inflection, width = result.x[:3]

@@ -1,6 +1,6 @@
 * Tail and varactor bias
 
-.subckt bias vdd vss iref en vmid tail_bias vgb
+.subckt bias vdd vss iref en vmid tail_bias vgb vbody
 
 * Reference diode
 * 40 um at 100 uA, one twenty-seventh of the tail, degenerated like it
@@ -56,25 +56,37 @@ Xpass_n tail_bias late filtered vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
 Xpass_p tail_bias late_n filtered vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * Varactor gate bias source
-* Three tenths of the reference, mirrored up from vdd into the replica. The
-* long pfet source stays saturated with about 80 mV, because vgb sits only
-* 0.16 V below a 1.62 V supply at ss_cold.
+* Three tenths of the reference, mirrored up from vdd into the replica. vgb
+* sits within 0.1 V of a 1.62 V supply at ss_cold, so the pfets are wide for
+* a Vdsat near 60 mV.
 Xvg_sink vg_mirror iref vg_source vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 Xvg_rs vg_source vss vss sky130_fd_pr__res_high_po w=1.05 l=6.6
-Xvg_diode vg_mirror vg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
-Xvg_source replica vg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+Xvg_diode vg_mirror vg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=2 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
+Xvg_source replica vg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=2 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
+
+* Varactor body
+* Half of vmid, 0.45 V, for the varactors and their replica. At the bottom of
+* the tune range their junctions then see 0.15 V forward, about 1 nA a
+* varactor at 85 C, and a lower body would lift vgb into the replica's
+* current source at ss_cold. The divider draws 1 uA from vmid. The MIM holds
+* the node against the varactors' second-harmonic current and filters the
+* divider's noise above about 400 kHz.
+Xbody_top vmid vbody vss sky130_fd_pr__res_high_po w=0.35 l=495
+Xbody_bottom vbody vss vss sky130_fd_pr__res_high_po w=0.35 l=495
+Xbody_cap vbody vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Varactor replica
-* The varactor's device in its own isolated p-well, diode-connected above
-* vmid. At 20 nA per um its Vgs equals the gate-to-channel voltage of the
-* C(V) inflection, so the inflection follows the threshold over corners.
-* The width is for current, so that the replica alone recharges vgb within
-* a few hundred nanoseconds of enable.
-Xreplica replica replica vmid vmid sky130_fd_pr__nfet_01v8 w=1500 l=0.5 nf=300 ad=217.5 as=218.95 pd=1587 ps=1597.58
+* The varactor's device in an isolated p-well on vbody, diode-connected
+* above vmid, so that its Vgs carries the varactor's body effect at
+* mid-tune. At 14 nA per um its Vgs equals the gate-to-channel voltage of
+* the C(V) inflection, so the inflection follows the threshold over
+* corners. The width is for current, so that the replica alone recharges
+* vgb within a few hundred nanoseconds of enable.
+Xreplica replica replica vmid vbody sky130_fd_pr__nfet_01v8 w=2000 l=0.5 nf=400 ad=290 as=291.45 pd=2116 ps=2126.58
 
 * Replica return
-* Draws the replica's current back out of vmid, so the external reference
-* carries no DC load.
+* Draws the replica's current back out of vmid, so that the external
+* reference carries only a few microamps.
 Xvmid_sink vmid iref vmid_source vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 Xvmid_rs vmid_source vss vss sky130_fd_pr__res_high_po w=1.05 l=6.6
 

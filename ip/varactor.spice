@@ -4,7 +4,7 @@
 * replica Vgs above vmid. With vtune at 0.9 V the gate then rests at the C(V)
 * inflection, where the swing-averaged capacitance does not move with
 * amplitude and tank common-mode flicker is blocked by the coupling caps.
-.subckt varactor vdd vss outp outn vtune vgb
+.subckt varactor vdd vss outp outn vtune vgb vbody
 
 * Coupling caps
 * About five times the varactor's largest capacitance, 1.6 pF each
@@ -19,10 +19,14 @@ Xrb_p gate_p vgb vdd sky130_fd_pr__res_high_po w=0.35 l=21
 Xrb_n gate_n vgb vdd sky130_fd_pr__res_high_po w=0.35 l=21
 
 * Inversion varactors
-* Source, drain and body on vtune in an isolated p-well, so no body effect
-* moves the inflection. 37 um2 of gate keeps the tuning range near twice the
-* largest bank step.
-Xvar_p vtune gate_p vtune vtune sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.7 ps=84.7
-Xvar_n vtune gate_n vtune vtune sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.7 ps=84.7
+* Source and drain on vtune, body on vbody (0.4 V) in an isolated p-well.
+* A body on vtune made the device a MOS capacitor that accumulates and
+* overlaps more as the gate falls below vtune, and the frequency fell again
+* above about 1.4 V. Held at the bottom of the tune range, the body keeps
+* every junction reverse-biased or within 0.1 V of zero, and the channel
+* only depletes further as vtune rises. 37 um2 of gate keeps the tuning
+* range near twice the largest bank step.
+Xvar_p vtune gate_p vtune vbody sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.7 ps=84.7
+Xvar_n vtune gate_n vtune vbody sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.7 ps=84.7
 
 .ends

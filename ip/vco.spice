@@ -6,8 +6,8 @@
 * The analog part: tank, bias and buffer, with the divider's clock as a port
 .subckt vco_analog vdd vss iref en vmid vtune b0 b1 b2 b3 b4 outp outn clk
 Xcore vdd vss vmid outp outn tail_bias b0 b1 b2 b3 b4 vco_core
-Xvaractor vdd vss outp outn vtune vgb varactor
-Xbias vdd vss iref en vmid tail_bias vgb bias
+Xvaractor vdd vss outp outn vtune vgb vbody varactor
+Xbias vdd vss iref en vmid tail_bias vgb vbody bias
 Xinductor outp outn loss inductor
 Xbuffer vdd vss outp outn clk clk_dummy buffer
 
@@ -15,6 +15,7 @@ Xbuffer vdd vss outp outn clk clk_dummy buffer
 * The core is drawn, so its ports (outp, outn, tail_bias) carry their wiring
 * in its extracted netlist and have no estimate here.
 Cw_vgb vgb vss 10f
+Cw_vbody vbody vss 10f
 Cw_clk clk vss 5f
 .ends
 

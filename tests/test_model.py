@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from gasket.model import (CODES, CODES_BENCH, MODEL, ModelError, compile_bench, fit_parameters,
+from gasket.model import (CODES, CODES_BENCH, MODEL, ModelError, compile_bench, fit_parameters, fit_varactor,
                           nearest_code, read_codes, read_parameters, run_bench, search_target,
                           tank_frequency, write_parameters)
 
@@ -128,3 +128,21 @@ def test_bad_parameter_file_stops(codes_image, tmp_path, edit, message):
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert result.returncode != 0
     assert message in result.stdout
+
+
+def test_varactor_fit_on_one_code_at_fine_steps():
+    # Code 31 at 13 tunes 0.1 V apart from the model bench at ss_hot, where
+    # an unscaled solver stopped at a 4.8 fF residual
+    print("fitting the C(V) of code 31 at ss_hot from 13 tunes")
+    tunes, frequencies = [], []
+    for line in (CASES / "tune_ss_hot.txt").read_text().splitlines():
+        if line and not line.startswith("#"):
+            tune, frequency = line.split()
+            tunes.append(float(tune))
+            frequencies.append(float(frequency) * 1e9)
+    assert len(tunes) == 13
+    shape = fit_varactor(tunes, {31: frequencies}, 2e-9, 13.16)
+    assert shape["residual_f"] < 0.5e-15
+    assert shape["cvar_span_f"] == pytest.approx(60.7e-15, rel=0.02)
+    assert shape["cvar_inflection_v"] == pytest.approx(0.84, abs=0.01)
+    assert shape["cvar_width_v"] == pytest.approx(0.335, rel=0.02)

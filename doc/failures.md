@@ -63,6 +63,25 @@ The review of the first landing suggested, for the analog part, moving an off un
 
 Could a fourth attempt meet 1.98 V? For the analog blocks, plausibly: the steady figure already meets it, and the two code-change causes above have fixes that cost little; no run here shows it. For the buffer and divider at a 1.98 V supply, every rail-to-rail clock edge must overshoot by less than a few millivolts, which at ff_cold needs edges slow enough to eat into the divider's 2.9 GHz margin (row divider_margin); that has not been shown possible, and the fourth attempt is not designed in this step.
 
+## Tuning gain reversed at the top of the tune range
+
+With the varactor's body on vtune, the frequency of code 16 rose by 15.2 MHz/V between 0.3 and 0.4 V and by 49.0 MHz/V at 0.7 to 0.8 V, but by 4.8 MHz/V at 1.3 to 1.4 V and fell by 6.0 MHz/V at 1.4 to 1.5 V at tt (one pass for each tune from the operating point, 20 cycles read from 30 ns, extracted core, scratch runs). A PLL that drives vtune above about 1.4 V would see its loop gain change sign and run to the rail. With source, drain and body tied, the device is a MOS capacitor, and its capacitance grows again as the gate falls below vtune. The cv bench put the least capacitance at vtune 1.22 to 1.29 V at every corner, with a climb of 57 to 61 fF beyond it over the gate's swing.
+
+The body is now held at half of vmid, 0.45 V, by a divider from vmid with a MIM to vss, and the replica sits in a p-well on the same node. The candidates were weighed in scratch runs of the same passes, with an ideal source on the varactors' and the replica's body:
+
+| Body | Least gain, code 16 | Least gain, code 31 | Cost |
+|---|---|---|---|
+| vtune (landed) | -6.0 MHz/V at tt | | reverses above 1.4 V |
+| vtune minus 0.2 V | -4.0 MHz/V at ff_cold | | still reverses, and a follower's noise on the body |
+| vtune minus 0.3 V | -1.8 MHz/V at ff_cold | | still reverses |
+| 0.3 V fixed | 6.6 MHz/V at ss_cold | 4.6 MHz/V at ss_hot | vgb 1.561 V at ss_cold, 17 mV short of the replica source's Vdsat |
+| 0.6 V fixed | 4.1 MHz/V at ff_cold | | 0.3 V forward on the junctions at vtune 0.3 V, 42 nA a varactor at 85 C |
+| 0.45 V fixed, chosen | | 4.1 MHz/V at ss_hot | 0.15 V forward at vtune 0.3 V, about 1 nA a varactor at 85 C |
+
+A body that follows vtune does not mend the curve, because the capacitance that grows as the gate falls below vtune is mostly the gate's overlap of source and drain, which the body does not move. The cv bench's climb shrank only from 57 to 30 fF with the body 0.2 V below vtune. With the body fixed, the channel only depletes further as vtune rises, and the curve stays monotonic past 2 V.
+
+A fixed body puts its body effect into the replica, whose Vgs sets vgb. With the body at 0.3 V, vgb would sit 59 mV below a 1.62 V supply at ss_cold, under the replica source's Vdsat. At 0.45 V, with the replica widened from 1500 to 2000 um (14 nA per um) and its pfet mirror from 240 to 480 um for a Vdsat near 60 mV, the replica's source stays saturated at ss_cold. vdd minus vgb falls there from 0.164 to 0.086 V, further below the project's 0.2 V (row replica_supply_headroom, still pending).
+
 ## Band shifted up at ff_cold
 
 The bands at ff_cold sat 6% above tt, because the low MIM corner acts on the bank, the fixed capacitors and the coupling capacitors. Code 31 reached only 2.418 GHz against the 2.36 GHz limit. The bank unit was widened from 4.3 to 4.9 um and the varactor by a similar share, which brings code 31 below 2.36 GHz at ff_cold.
