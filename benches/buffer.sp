@@ -3,14 +3,19 @@ Buffer self-bias loop and start-up
 * Supply ramp
 Vsupply supply 0 dc {vdd} pwl(0 0 100n {vdd})
 Rsupply supply vdd 1
+Vmid vmid_source 0 0.9
+Rmid vmid_source vmid 1k
 
 * Tank common mode and resistance
 Vtank tank 0 dc {0.55*vdd} pwl(0 0 100n {0.55*vdd})
 Rtankp tank inp 150
 Rtankn tank inn 150
 
-Xbuf vdd 0 inp inn outp outn buffer
-Xdiv vdd 0 outp div16 divider
+* Each block on its own logic supply, as in the IP
+Xbuf_supply vdd 0 vmid buffer_supply logic_supply
+Xdiv_supply vdd 0 vmid divider_supply logic_supply
+Xbuf buffer_supply 0 inp inn outp outn buffer
+Xdiv divider_supply 0 outp div16 divider
 Cdiv div16 0 7f
 
 * Loop probes

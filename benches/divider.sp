@@ -5,6 +5,8 @@ Buffer and divider ratio
 
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
+Vmid vmid_source 0 0.9
+Rmid vmid_source vmid 1k
 
 * Tank sides at the smallest swing, half the 0.8 V differential peak
 Vtankp tankp 0 sin({0.55*vdd} {swing} {fvco} 0 0 0)
@@ -12,8 +14,11 @@ Vtankn tankn 0 sin({0.55*vdd} {swing} {fvco} 0 0 180)
 Rtankp tankp inp 150
 Rtankn tankn inn 150
 
-Xbuf vdd 0 inp inn outp outn buffer
-Xdiv vdd 0 outp div16 divider
+* Each block on its own logic supply, as in the IP
+Xbuf_supply vdd 0 vmid buffer_supply logic_supply
+Xdiv_supply vdd 0 vmid divider_supply logic_supply
+Xbuf buffer_supply 0 inp inn outp outn buffer
+Xdiv divider_supply 0 outp div16 divider
 Cdiv div16 0 7f
 
 .control

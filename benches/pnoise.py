@@ -26,7 +26,7 @@ TUNE_SLOPE = 25e6
 TOLERANCE = 3e6
 MISS = 25e6
 
-LEAF_CELLS = ("vco_core", "varactor", "bias", "inductor", "buffer")
+LEAF_CELLS = ("vco_core", "varactor", "bias", "inductor", "logic_supply", "buffer")
 # The tank, bias and buffer, with the divider's clock load in place of the divider
 TOP_NODES = "vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn clk".split()
 LOAD_NODES = "vdd 0 clk".split()

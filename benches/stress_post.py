@@ -10,7 +10,7 @@ from gasket.netlist import flatten, parse_subcircuits  # noqa: E402
 from gasket.stress import device_pairs, largest_in_windows, ngspice_pair_max  # noqa: E402
 
 ANALOG_BLOCKS = {"xcore", "xvaractor", "xbias"}
-LOGIC_BLOCKS = {"xbuffer", "xdivider"}
+LOGIC_BLOCKS = {"xbuffer", "xdivider", "xbuffer_supply", "xdivider_supply"}
 TANK_NODES = {"outp", "outn"}
 TOP_NODES = "vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16".split()
 SLOT = re.compile(r"^slot (\d+) ([\d.]+) (\S+) (\S+)$")

@@ -9,7 +9,7 @@ from pathlib import Path
 from gasket.spice import SimulationError, control_block, run_ngspice
 
 ROOT = Path.cwd()
-CELLS = ("vco_core", "varactor", "bias", "buffer", "divider", "inductor")
+CELLS = ("vco_core", "varactor", "bias", "logic_supply", "buffer", "divider", "inductor")
 REFERENCE_PERIOD = 31.25e-9
 LOGIC = ROOT / "build" / "logic"
 IMAGE = "band_cal_cosim.vvp"

@@ -9,7 +9,8 @@ Xcore vdd vss vmid outp outn tail_bias b0 b1 b2 b3 b4 vco_core
 Xvaractor vdd vss outp outn vtune vgb varactor
 Xbias vdd vss iref en vmid tail_bias vgb bias
 Xinductor outp outn loss inductor
-Xbuffer vdd vss outp outn clk clk_dummy buffer
+Xbuffer_supply vdd vss vmid buffer_supply logic_supply
+Xbuffer buffer_supply vss outp outn clk clk_dummy buffer
 
 * Wire load estimates
 * The core is drawn, so its ports (outp, outn, tail_bias) carry their wiring
@@ -21,6 +22,7 @@ Cw_clk clk vss 5f
 * The IP: the analog part and the divide-by-16
 .subckt vco vdd vss iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16
 Xanalog vdd vss iref en vmid vtune b0 b1 b2 b3 b4 outp outn clk vco_analog
-Xdivider vdd vss clk div16 divider
+Xdivider_supply vdd vss vmid divider_supply logic_supply
+Xdivider divider_supply vss clk div16 divider
 Cw_div div16 vss 5f
 .ends

@@ -111,6 +111,21 @@ proc track_y {index} {
     return [expr {0.45 + $track_pitch * $index}]
 }
 
+# Bit and bias tracks, with vss shields
+# A bias line held at vss beside a falling bit line is pulled below vss,
+# and b4 held high beside the rising b3 is pushed above vdd, because the
+# bits are driven through about 1 kOhm. Tracks 4 and 6 are shields at vss
+# between b3 and b4 and between b4 and bias0.
+set bank_tracks {b0 b1 b2 b3 vss b4 vss bias0 bias1 bias2 bias3 bias4}
+proc bit_track {bit} {
+    global bank_tracks
+    return [lsearch $bank_tracks b$bit]
+}
+proc bias_track {bit} {
+    global bank_tracks
+    return [lsearch $bank_tracks bias$bit]
+}
+
 # Top plate centre of the outp MIM, from the unit's left edge
 proc plate_x {} {
     global unit_width centre_gap mim_half
@@ -132,9 +147,9 @@ proc draw_bank_unit {name bit} {
     # Place the switch and run its gate to the bit's track
     place $switch $xm $switch_y
     set gate [expr {$switch_y - 4.39}]
-    rect m1 [expr {$xm - 0.15}] [expr {[track_y $bit] - 0.19}] [expr {$xm + 0.15}] [expr {$gate + 0.1}]
+    rect m1 [expr {$xm - 0.15}] [expr {[track_y [bit_track $bit]] - 0.19}] [expr {$xm + 0.15}] [expr {$gate + 0.1}]
     rect m1 [expr {$xm - 0.15}] [expr {$switch_y + 4.16}] [expr {$xm + 0.15}] [expr {$switch_y + 4.5}]
-    cut via1 $xm [track_y $bit]
+    cut via1 $xm [track_y [bit_track $bit]]
 
     foreach side {-1 1} {
         set edge [expr {$xm + $side * $centre_gap / 2.0}]
@@ -156,8 +171,8 @@ proc draw_bank_unit {name bit} {
         set far [expr {$edge + $side * $snake_width}]
         set drop [expr {$far - $side * 0.175}]
         cut mcon $drop [expr {$resistor_bottom + 0.4}]
-        rect m1 [expr {$drop - 0.16}] [expr {[track_y [expr {$bit + 5}]] - 0.19}] [expr {$drop + 0.16}] [expr {$resistor_bottom + 0.5}]
-        cut via1 $drop [track_y [expr {$bit + 5}]]
+        rect m1 [expr {$drop - 0.16}] [expr {[track_y [bias_track $bit]] - 0.19}] [expr {$drop + 0.16}] [expr {$resistor_bottom + 0.5}]
+        cut via1 $drop [track_y [bias_track $bit]]
 
         # Drop the strap onto the top plate
         cut via4 [expr {$xm + $side * ($xm - [plate_x])}] $ym 1.6 1.6
@@ -178,7 +193,8 @@ set axis [expr {$array_width / 2.0}]
 set strap_half 0.8
 
 # DC bus left of the array, one met4 line a signal
-set bus_signals {vss vdd vmid tail_bias b0 b1 b2 b3 b4 bias0 bias1 bias2 bias3 bias4}
+# vss and vdd run either side of b4, as shields from b3 and bias0
+set bus_signals {b4 vss vmid tail_bias b0 b1 b2 b3 vdd bias0 bias1 bias2 bias3 bias4}
 proc bus_x {signal} {
     global bus_signals
     return [expr {-3.0 - 1.6 * [lsearch $bus_signals $signal]}]
@@ -204,7 +220,7 @@ proc strap_end {x} {
 }
 
 proc draw_bank {} {
-    global bank_rows unit_width unit_height array_width strap_half
+    global bank_rows unit_width unit_height array_width strap_half bank_tracks
     set rows [llength $bank_rows]
     for {set row 0} {$row < $rows} {incr row} {
         set y0 [expr {$row * $unit_height}]
@@ -217,9 +233,10 @@ proc draw_bank {} {
         }
 
         # Run the gate and bias tracks out to their bus lines
-        for {set k 0} {$k < 10} {incr k} {
-            set signal [expr {$k < 5 ? "b$k" : "bias[expr {$k - 5}]"}]
+        set k 0
+        foreach signal $bank_tracks {
             set y [expr {$y0 + [track_y $k]}]
+            incr k
             rect m2 [bus_x $signal] [expr {$y - 0.15}] $array_width [expr {$y + 0.15}]
             stack m2 m4 [bus_x $signal] $y
         }
