@@ -26,14 +26,24 @@ Cdiv div16 0 7f
 Igate 0 xbuf.gp dc 0 ac 0
 Iout 0 xbuf.mp dc 0 ac 0
 
+* Supply loop probes
+* Each logic supply regulates through its pass gate and its supply node, a
+* two-node loop read the same way. At 1.62 V the pass device is fully on and
+* the loop gain stays below unity.
+Ibuf_gate 0 xbuf_supply.gate dc 0 ac 0
+Ibuf_supply 0 buffer_supply dc 0 ac 0
+Idiv_gate 0 xdiv_supply.gate dc 0 ac 0
+Idiv_supply 0 divider_supply dc 0 ac 0
+
 .control
 set num_threads=1
 
 * Start-up from the supply ramp
+* Timed from the buffer's own supply, which stops rising near 1.5 V at tt
 tran 50p 400n uic
-meas tran vfinal find v(vdd) at=400n
+meas tran vfinal find v(buffer_supply) at=400n
 let level = 0.9 * vfinal
-meas tran t90 when v(vdd)=$&level rise=1
+meas tran t90 when v(buffer_supply)=$&level rise=1
 meas tran bias find v(xbuf.gp) at=400n
 let error = abs(v(xbuf.gp) - bias) / bias
 meas tran tsettle when error=0.05 fall=last
@@ -58,5 +68,66 @@ meas ac phase find loopphase at=fcross
 let phase_margin = 180 + phase
 
 echo "phase_margin_deg = $&phase_margin"
+
+* Buffer supply loop, gate injection then supply injection
+alter @iout[acmag] = 0
+alter @ibuf_gate[acmag] = 1
+ac dec 40 1e3 1e11
+let forward = v(buffer_supply) / v(xbuf_supply.gate)
+alter @ibuf_gate[acmag] = 0
+alter @ibuf_supply[acmag] = 1
+ac dec 40 1e3 1e11
+alter @ibuf_supply[acmag] = 0
+let loop = -1 * ac3.forward * v(xbuf_supply.gate) / v(buffer_supply)
+let loopdb = db(loop)
+let loopphase = 180 / pi * cph(loop)
+let buf_dc_gain = loopdb[0]
+let buf_peak_gain = vecmax(loopdb)
+echo "buf_supply_dc_gain_db = $&buf_dc_gain"
+echo "buf_supply_peak_gain_db = $&buf_peak_gain"
+let buf_margin = 180
+if buf_peak_gain >= 0
+  meas ac fcross when loopdb=0 fall=1
+  meas ac phase find loopphase at=fcross
+  let buf_margin = 180 + phase
+  echo "buf_supply_crossing_hz = $&fcross"
+else
+  echo "buf: the loop gain stays below unity, so there is no crossing and the margin is given as 180"
+end
+echo "buf_supply_margin_deg = $&buf_margin"
+
+* Divider supply loop, gate injection then supply injection
+alter @iout[acmag] = 0
+alter @idiv_gate[acmag] = 1
+ac dec 40 1e3 1e11
+let forward = v(divider_supply) / v(xdiv_supply.gate)
+alter @idiv_gate[acmag] = 0
+alter @idiv_supply[acmag] = 1
+ac dec 40 1e3 1e11
+alter @idiv_supply[acmag] = 0
+let loop = -1 * ac5.forward * v(xdiv_supply.gate) / v(divider_supply)
+let loopdb = db(loop)
+let loopphase = 180 / pi * cph(loop)
+let div_dc_gain = loopdb[0]
+let div_peak_gain = vecmax(loopdb)
+echo "div_supply_dc_gain_db = $&div_dc_gain"
+echo "div_supply_peak_gain_db = $&div_peak_gain"
+let div_margin = 180
+if div_peak_gain >= 0
+  meas ac fcross when loopdb=0 fall=1
+  meas ac phase find loopphase at=fcross
+  let div_margin = 180 + phase
+  echo "div_supply_crossing_hz = $&fcross"
+else
+  echo "div: the loop gain stays below unity, so there is no crossing and the margin is given as 180"
+end
+echo "div_supply_margin_deg = $&div_margin"
+
+* Worse of the two supply loops
+let supply_margin = div_margin
+if ac4.buf_margin < div_margin
+  let supply_margin = ac4.buf_margin
+end
+echo "supply_phase_margin_deg = $&supply_margin"
 .endc
 .end

@@ -82,6 +82,21 @@ A body that follows vtune does not mend the curve, because the capacitance that 
 
 A fixed body puts its body effect into the replica, whose Vgs sets vgb. With the body at 0.3 V, vgb would sit 59 mV below a 1.62 V supply at ss_cold, under the replica source's Vdsat. At 0.45 V, with the replica widened from 1500 to 2000 um (14 nA per um) and its pfet mirror from 240 to 480 um for a Vdsat near 60 mV, the replica's source stays saturated at ss_cold. vdd minus vgb falls there from 0.164 to 0.086 V, further below the project's 0.2 V (row replica_supply_headroom, still pending).
 
+## Device stress at ff_cold, attempts 4 to 6
+
+The stress row was worked again from 2.43 V (signoff sim stress at ff_cold, extracted core, each attempt on top of the one before):
+
+| Attempt | Change | Worst pair | Code change | Buffer and divider | Steady tank |
+|---|---|---|---|---|---|
+| 3 (landed) | | 2.430 V | 2.430 V | 2.286 V | 1.973 V |
+| 4 | vss shield tracks between b4 and bias0 in each bank row, vdd between them in the DC bus | 2.286 V | 2.286 V | 2.286 V | 1.973 V |
+| 5 | the buffer and divider each on a logic supply held near 1.62 V | 2.247 V | 2.247 V | 1.948 V | 1.973 V |
+| 6 | a second shield between b3 and b4, and b4 beside vss in the bus | 2.129 V | 2.129 V | 1.948 V | 1.973 V |
+
+The shields cut the coupling of bias0 to b4 from 88 fF to under 10 fF, and bias0's dip from -0.45 to -0.13 V. The logic supply is a pass pfet_01v8_lvt whose gate a sense pfet referenced to vmid lifts once the node passes about 1.6 V, with 20 pF of MOS decoupling. It holds 1.58 V at tt and 1.65 V at ff_cold, and at 1.62 V the pass device is fully on and the node follows vdd (buffer bench, schematic). The divider still divides 2.9 GHz exactly at every corner (row divider_margin). In scratch runs at ss_cold it divided at 1.55 V and failed at 1.50 V, so the supply sits about 45 mV above that edge. Both supply loops keep at least 76 degrees of phase margin where they regulate (row supply_stability). div16 now swings to the logic supply, which sits 0.2 V below vdd at tt and still drives a sky130_fd_sc_hd inverter on vdd.
+
+What stays above 1.98 V is in the bank select. When a bit rises, the select inverter's bit_n node jumps to 2.13 V, because a 0.1 ns edge through the 1 kOhm bit driver reaches an inverter of 0.42 and 0.84 um with almost no load. bias1 still dips to -0.13 V in the change from code 31 to code 0, from neighbouring bias tracks. With no code change at all, the b4 switches see 2.005 V from gate to plates at code 31, because the plates swing 25 mV below vss, and the bit pins ripple up to 1.99 V through their drivers. At a 1.98 V supply any node driven to one rail through a finite impedance and coupled to a switching neighbour crosses that rail, and any device with a terminal on the other rail is then over the limit. Meeting the row would need each bit re-driven inside the core next to its switches, the select logic on a supply below vdd with slower edges, the on-state plates biased a little above vss, and break-before-make. That is a rework of the select row and the bank tracks that was not done here, so the row stays pending with 2.13 V.
+
 ## Band shifted up at ff_cold
 
 The bands at ff_cold sat 6% above tt, because the low MIM corner acts on the bank, the fixed capacitors and the coupling capacitors. Code 31 reached only 2.418 GHz against the 2.36 GHz limit. The bank unit was widened from 4.3 to 4.9 um and the varactor by a similar share, which brings code 31 below 2.36 GHz at ff_cold.
