@@ -12,6 +12,7 @@ TUNES = (0.3, 1.5)
 CODES = 32
 WINDOW = 6e-9
 STEP = "15p"
+SAMPLE_STEP = "20p"
 
 # Code order
 # The codes are stepped in Gray order, one bit at a time, and a step of b3
@@ -76,6 +77,9 @@ def main():
         "Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn clk vco_analog",
         "Xload vdd 0 clk divider_load",
         "",
+        "* Mismatch samples, for the step cap",
+        ".csparam mismatch = {MC_MM_SWITCH}",
+        "",
         ".control",
         "set num_threads=1",
         "save v(outp) v(outn)",
@@ -86,12 +90,17 @@ def main():
         "* deck, extracted core), each under a third of its row's margin, for about",
         "* three quarters of the CPU time. 10 ps itself reads 0.12 to 0.17% low",
         "* against 5 ps.",
+        "* Mismatch samples judge only the overlap as a share of the step, and",
+        "* step at 20 ps: on sample 1 at tt that read 2.162 against 2.196 at 15 ps,",
+        "* and the least overlap 0.18 MHz lower (plain runs of this deck, extracted",
+        "* core), for about four fifths of the CPU time.",
     ]
     for index, tune in enumerate(TUNES):
         deck += ["", f"* Pass at vtune {tune} V"]
         if index:
             deck.append(f"alter vtune dc = {tune}")
-        deck += [f"tran {STEP} {stop:.6g} 0 {STEP}", "let vdiff = v(outp) - v(outn)"]
+        deck += ["if mismatch > 0", f"  tran {SAMPLE_STEP} {stop:.6g} 0 {SAMPLE_STEP}", "else",
+                 f"  tran {STEP} {stop:.6g} 0 {STEP}", "end", "let vdiff = v(outp) - v(outn)"]
         deck += measure_lines(tune)
     deck += [".endc", ".end"]
     sys.stdout.write("\n".join(deck) + "\n")
