@@ -45,9 +45,11 @@ clean:
 	rm -rf build
 
 # Each block's shortest bench at the corner crossings, outside CI
+# Every bench runs even when an earlier one misses a row, and the target
+# fails at the end if any did.
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_cold_lowcap,ff_cold_highcap
 crossings: logic decks extracted
 	$(SIGNOFF) sim make/crossings_core.toml core --corner $(CROSSING_CORNERS) --out build/crossings/core
-	@for bench in cv buffer divider; do \
-	    $(SIGNOFF) sim make/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench || exit 1; \
-	done
+	@status=0; for bench in cv buffer divider; do \
+	    $(SIGNOFF) sim make/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench || status=1; \
+	done; exit $$status

@@ -160,3 +160,29 @@ The landed project was reviewed for what a user and a smaller CI machine meet: t
      - In a fresh clone ``make`` ran ``signoff sim signoff/vco.toml top`` before anything had built the extracted core and its GDS, because only ``make check`` depended on the extraction, so the README's first command stopped at once. It also printed nothing for the quarter of an hour that the search takes.
      - The calibrate target depends on the extraction, the logic images and the scripted decks, and runs signoff through ``scripts/follow_sim.py``, which prints the simulated time reached every 30 s and exits with signoff's status.
      - ``tests/test_make.py`` dry-runs every make command of the README and the datasheet in a clean copy and fails when a file that a signoff run reads is built by no earlier command, and it catches the calibrate rule without its extraction. ``tests/test_follow_sim.py`` covers the progress report. ``make`` in a fresh clone of c878c35 built the logic, the decks and the extracted core, reported the search every 30 s and ran it to its end in 13 minutes, with freq_error_mhz 43.92 at tt.
+
+Review of the landed tuning curve
+---------------------------------
+
+The landed circuit (commit df7189c) was reviewed for what a synthesizer needs from its tuning port, for the stress row that stood at three attempts, and for its records and documents. Each case was worked as the fix says, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - DR20
+     - With the varactor's body on vtune, the tuning gain of code 16 on the extracted core fell from about 48 MHz/V at mid-tune to -5.9 MHz/V between 1.4 and 1.5 V at tt, and below zero at every corner, so a loop that drives vtune above about 1.4 V would run to the rail. Tied to source and drain, the body made the varactor a MOS capacitor whose capacitance grows again as the gate falls below vtune.
+     - The body of the varactors and of their replica is held at half of vmid (0.45 V) by a divider with a MIM to vss. The replica's current density and its pfet mirror's Vdsat were lowered so that its source stays saturated at ss_cold. The candidates (a body following vtune 0.2 or 0.3 V below it, fixed bodies at 0.3, 0.45 and 0.6 V) are weighed in the failure notes. The model bench reads code 31 at 13 tunes 0.1 V apart, each from its own operating point, and its C(V) fit follows the new curve.
+     - Rows ``tune_gain`` (least gain of code 31 over 0.3 to 1.5 V in 0.1 V steps at least 2 MHz/V, model bench at tt, ss_cold, ss_hot and ff_cold, extracted core) and ``cv_monotonic`` (cv bench, five corners). In the clean-clone CI run of eee8232 the least gain was 4.18 MHz/V (ss_hot) and the largest 56.98 MHz/V (ff_cold), the C(V) climbed back by at most 0.0002 fF (ff_cold), and the model stayed within 0.144% of the transistors (ss_cold). The datasheet plots the tuning gain at the four corners.
+   * - DR21
+     - The stress row stood at three attempts with 2.43 V at ff_cold on the extracted core: 1.973 V in steady oscillation, 2.432 V in bank-code changes (bias0 beside the b4 line for about 88 fF and held by a 1 um device), and 2.286 V in the buffer and divider, whose clock edges overshoot a 1.98 V rail.
+     - Attempt 4 put vss shield tracks between b4 and bias0, attempt 5 put the buffer and the divider each on a logic supply held near 1.6 V at high vdd, and attempt 6 shielded b3 from b4. The row stays pending at 2.13 V. What remains is in the bank select (a select inverter's overshoot when its bit rises through the 1 kOhm driver, and the bank plates below vss), and the failure notes give what meeting it would take.
+     - Stress bench at ff_cold on the extracted core in the clean-clone CI run of eee8232: 2.12 V, with 1.975 V in steady oscillation, 2.125 V in code changes and 1.947 V in the buffer and divider. In the same run the divider divides a 2.9 GHz input exactly at every corner (row ``divider_margin``), both logic supply loops keep at least 76.7 degrees where they regulate (new row ``supply_stability``, buffer bench), and the core passes DRC and LVS.
+   * - DR22
+     - The model records named a folder on the machine that wrote them and a commit "with uncommitted changes". The datasheet gave a pin note on the tuning range that no run measured, and the README put a long account of each bench's cost between its results and Quick start.
+     - ``make model-sim`` refuses a tree with uncommitted changes and stamps its run folder with the commit, and ``make model-records`` refuses a run of another commit and names the make target and the commit in each record. The datasheet's pin table gives the measured tuning gain, and every figure names its run. The account of the benches and their cost moved to ``doc/benches.md``, so that Quick start follows the results.
+     - ``make model-sim`` and ``make model-records`` in a clean clone of eee8232 wrote ``doc/records/``, each record naming the target and the commit. ``tests/test_make.py`` dry-runs the make commands of the README, the datasheet and ``doc/benches.md``.

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-DOCUMENTS = ("README.md", "doc/datasheet.md")
+DOCUMENTS = ("README.md", "doc/datasheet.md", "doc/benches.md")
 # A make command in backquotes or alone on a line of a code block
 MAKE_COMMAND = re.compile(r"`make(?: ([\w-]+))?`|^make(?: ([\w-]+))?$", re.MULTILINE)
 SHELL_WORDS = {";", "&&", "||", "|", "&", "(", ")"}

@@ -2,7 +2,7 @@
 
 gasket-lc is a 2.4 GHz LC VCO for a Bluetooth Low Energy synthesizer on SKY130, with its own band calibration. A complementary cross-coupled pair drives a 2 nH tank with a 5-bit MIM bank for coarse steps and an AC-coupled inversion varactor for fine tuning. A self-biased buffer drives a TSPC divide-by-16, whose output lets the band search in `rtl/band_cal.sv` count the VCO against a 32 MHz reference and pick the band at power-up.
 
-Only the core (pair, tail, bank and fixed capacitors) is drawn so far. The varactor, bias, buffer and divider are schematics. The tank inductor is a lumped model that will not be drawn, so your layout must provide a 2 nH differential inductor between outp and outn with a Q of about 10 at 2.44 GHz.
+Only the core (pair, tail, bank and fixed capacitors) is drawn so far. The varactor, bias, logic supplies, buffer and divider are schematics. The tank inductor is a lumped model that will not be drawn, so your layout must provide a 2 nH differential inductor between outp and outn with a Q of about 10 at 2.44 GHz.
 
 The analog IP is the subcircuit `vco` in `ip/vco.spice`. The power-up sequencer `vco_cal` in `rtl/vco_cal.sv` enables the VCO, runs the band search and reports the result, and is the block you connect to your digital side.
 
@@ -14,11 +14,11 @@ The analog IP is the subcircuit `vco` in `ip/vco.spice`. The power-up sequencer 
 | vss | supply | 0 V | |
 | iref | input | 100 uA | The IP sinks the current into a diode-connected nfet_01v8, so feed it from a current source referred to vdd. |
 | en | input | CMOS, vdd or vss | Asserted high. While en is low the tail is off and the bias filter is held on the reference. For about 1 us after en rises the tail gates are fed straight from the reference. |
-| vmid | input | 0.9 V | Bank switch bias and the varactor replica's reference. The IP draws 0.4 to 1.6 uA from it at DC (cv bench, five corners), and the benches drive it through 1 kOhm. |
-| vtune | input | 0.3 to 1.5 V | Fine tuning. Frequency rises with vtune up to about 1.2 V (see the open items). It must sit at 0.9 V while the band search runs. |
+| vmid | input | 0.9 V | Bank switch bias, the varactor replica's reference and, halved, the varactor body. The IP draws 1.5 to 3.7 uA from it at DC (cv bench, five corners, in the clean-clone CI run of eee8232, schematic), and the benches drive it through 1 kOhm. |
+| vtune | input | 0.3 to 1.5 V | Fine tuning. Frequency rises with vtune over the whole range at every corner, by 4.18 to 56.98 MHz/V on code 31 between tunes 0.1 V apart (model bench in the clean-clone CI run of eee8232, extracted core, see the tuning gain plot). It draws no DC current apart from junction leakage, which reaches about 1 nA a varactor at 85 C with vtune at 0.3 V, where the junctions see 0.15 V forward (operating point of one varactor device, tt models at 85 C, schematic). It must sit at 0.9 V while the band search runs. |
 | b0 to b4 | input | CMOS, vdd or vss | Band code, b4 the most significant bit. Code 0 gives the highest frequency and code 31 the lowest. |
 | outp, outn | output | about 1 V differential peak | Tank nodes, already loaded by the buffer. Any load you add joins the tank capacitance and moves the band down. |
-| div16 | output | CMOS, vdd or vss | The VCO divided by 16 (137 to 165 MHz over the band at tt). The benches load it with one sky130_fd_sc_hd__inv_1. |
+| div16 | output | CMOS, vss to the divider's logic supply | The VCO divided by 16 (137 to 165 MHz over the band at tt). The divider runs from its own supply, which the IP holds near 1.6 V at high vdd (1.58 V at tt, 1.65 V at ff_cold) and which follows vdd at 1.62 V (buffer bench in the clean-clone CI run of eee8232, schematic). The benches load it with one sky130_fd_sc_hd__inv_1 on vdd. |
 
 ## Calibration logic
 
@@ -82,74 +82,79 @@ The search times are the reference cycles from start to done in the band search 
 
 ## Performance
 
-The figures below come from `signoff run` in the clean-clone CI run of commit c878c35, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, its couplings under 0.1 fF moved to ground at both ends, with the varactor, bias, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+The figures below come from `signoff run` in the clean-clone CI run of commit eee8232, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, its couplings under 0.1 fF moved to ground at both ends, with the varactor, bias, logic supplies, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | Worst figure | At | Netlist | Run |
 |---|---|---|---|---|---|
-| Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -114.3 dBc/Hz | ss_cold | extracted core | CI run |
-| Phase noise at tt (stretch) | at most -118 dBc/Hz | -115.9 dBc/Hz, missed | tt | extracted core | CI run |
-| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2921 GHz | ss_cold_lowcap | extracted core | CI run |
-| Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5616 GHz | ss_hot | extracted core | CI run |
-| Least overlap of adjacent bands | at least 0 MHz | 13.06 MHz | ss_hot | extracted core | CI run |
-| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 1.386 | tt, sample 2 | extracted core with mismatch | CI run |
-| Differential peak amplitude, code 31 | at least 0.8 V | 0.902 V | ss_hot | extracted core | CI run |
-| Start-up to 90% of final amplitude | at most 200 ns | 69.5 ns | ss_hot | extracted core | CI run |
-| Largest voltage across any device's terminals | at most 1.98 V | 2.43 V, missed | ff_cold | extracted core | CI run |
+| Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -114.4 dBc/Hz | ss_cold | extracted core | CI run |
+| Phase noise at tt (stretch) | at most -118 dBc/Hz | -115.8 dBc/Hz, missed | tt | extracted core | CI run |
+| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2909 GHz | ss_cold_lowcap | extracted core | CI run |
+| Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5740 GHz | ss_hot | extracted core | CI run |
+| Least overlap of adjacent bands | at least 0 MHz | 21.74 MHz | ss_hot | extracted core | CI run |
+| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 2.151 | tt, sample 6 | extracted core with mismatch | CI run |
+| Differential peak amplitude, code 31 | at least 0.8 V | 0.901 V | ss_hot | extracted core | CI run |
+| Start-up to 90% of final amplitude | at most 200 ns | 69.7 ns | ss_hot | extracted core | CI run |
+| Largest voltage across any device's terminals | at most 1.98 V | 2.12 V, missed | ff_cold | extracted core | CI run |
 | Tail saturation margin over the cycle | at least 0 V | 0.098 V | ss_cold | extracted core | CI run |
-| Supply power of the whole IP | at most 18 mW | 7.13 mW | tt | extracted core | CI run |
+| Supply power of the whole IP | at most 18 mW | 7.16 mW | tt | extracted core | CI run |
 | First search decision, VCO 100 MHz above and below target | correct | correct | every corner | extracted core | CI run |
-| Whole search on transistors, 8-cycle window | at most 80 MHz | 43.9 MHz | tt | extracted core | CI run |
+| Whole search on transistors, 8-cycle window | at most 80 MHz | 31.0 MHz | tt | extracted core | CI run |
 | Buffer phase margin | at least 45 deg | 57.2 deg | ss_cold_lowcap | schematic | CI run |
-| Buffer self-bias settling | at most 200 ns | 3.3 ns | ff_cold | schematic | CI run |
+| Buffer self-bias settling after its supply | at most 200 ns | 1.9 ns | ss_cold_lowcap | schematic | CI run |
 | div16 a sixteenth at the top of the band (project's own) | exact | exact | every corner | extracted core | CI run |
 | div16 a sixteenth at 2.9 GHz, 0.4 V a side (project's own) | exact | exact | every corner | schematic | CI run |
-| First count window after power-up against the settled code (project's own) | at most 2 MHz | 0.41 MHz | ss_cold | extracted core | CI run |
-| Varactor inflection from vtune 0.9 V (project's own) | at most 60 mV | 27 mV | ss_hot | schematic | CI run |
-| Varactor replica current (project's own) | 24.8 to 30.3 uA | 26.25 uA | ss_cold | schematic | CI run |
-| Replica source headroom over its Vdsat (project's own) | at least 0 V | 0.089 V | ss_cold_lowcap | schematic | CI run |
-| vdd minus vgb (project's own) | at least 0.2 V | 0.164 V, missed | ss_cold_lowcap | schematic | CI run |
-| tail_bias step when b4 is set (project's own) | at most 10 mV | 2.11 mV | ss_cold_lowcap | extracted core | CI run |
+| First count window after power-up against the settled code (project's own) | at most 2 MHz | 0.47 MHz | ss_cold_lowcap | extracted core | CI run |
+| Varactor inflection from vtune 0.9 V (project's own) | at most 60 mV | 23 mV | ss_hot | schematic | CI run |
+| Varactor replica current (project's own) | 24.8 to 30.3 uA | 25.30 uA | ss_cold | schematic | CI run |
+| Replica source headroom over its Vdsat (project's own) | at least 0 V | 0.027 V | ss_cold | schematic | CI run |
+| vdd minus vgb (project's own) | at least 0.2 V | 0.086 V, missed | ss_cold | schematic | CI run |
+| tail_bias step when b4 is set (project's own) | at most 10 mV | 2.30 mV | ss_cold_lowcap | extracted core | CI run |
+| Least tuning gain of code 31 between tunes 0.1 V apart, 0.3 to 1.5 V (project's own) | at least 2 MHz/V | 4.18 MHz/V | ss_hot | extracted core | CI run |
+| Varactor C(V) climb back over the gate swing (project's own) | at most 0.5 fF | 0.0002 fF | ff_cold | schematic | CI run |
+| Logic supply loop phase margin (project's own) | at least 45 deg | 76.7 deg | ss_hot | schematic | CI run |
 | Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core | CI run, core configuration |
-| Model search, worst code error at 2.402, 2.440 and 2.480 GHz | at most 1 code | 0 codes | every corner | model | CI run |
-| Model frequency against the transistors, every code | at most 0.5% | 0.132% | ss_cold | model against extracted core | CI run |
+| Model search, worst code error at 2.402, 2.440 and 2.480 GHz | at most 1 code | 1 code | ss_cold | model | CI run |
+| Model frequency against the transistors, every code | at most 0.5% | 0.144% | ss_cold | model against extracted core | CI run |
 | Logic bench failures around the model | 0 | 0 | | RTL in Icarus | CI run |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | CI run |
 | Routing violations after the OpenROAD flow | 0 | 0 | | routed netlist | CI run |
 | Worst slack, slow corner, 5% derate | at least 0 ns | 0.491 ns (hold) | ss, -40 C, 1.60 V | routed netlist | CI run |
 | Worst slack, fast corner, 5% derate | at least 0 ns | 0.157 ns (hold) | ff, -40 C, 1.95 V | routed netlist | CI run |
 
-The bands bench steps its transient at up to 15 ps, which reads every frequency 0.3 to 0.4% low against 5 ps, and starts from the enabled operating point, which reads 1.7 to 10.9 MHz low against a settled power-up. Both make the lowest frequency look better and the highest look worse than they are. The bottom of the band at ss_cold_lowcap would still sit near 2.31 GHz, inside its limit.
+The bands bench steps its transient at up to 15 ps, which reads every frequency 0.3 to 0.4% low against 5 ps, and starts from the enabled operating point, which reads 1.4 to 11.0 MHz low against a settled power-up (first bench in the same CI run). Both make the lowest frequency look better and the highest look worse than they are. The bottom of the band at ss_cold_lowcap would still sit near 2.31 GHz, inside its limit.
 
 ## Limits and open items
 
 These items are not met or not built yet. Each is listed in the project's pending list with its best figure.
 
-- Device stress. At ff_cold some devices see up to 2.43 V against the specification's 1.98 V limit. In steady oscillation the tank devices stay within 1.973 V. The excess comes from bank-code changes, where a bank bias line on the drawn core is coupled to the b4 line and swings to -0.45 V, which puts 2.43 V across a bank select pfet, and from the divider and buffer, whose clock edges overshoot the rails (2.29 V). The stress bench printed this split at ff_cold on the extracted core in the same CI run. This is the third attempt at this row, and the layout's coupling is not mended yet. Expect the worst stress at 1.98 V and cold while the band code changes.
-- Varactor bias headroom. At the slow, cold corners vgb sits 0.164 V below the 1.62 V supply, short of the 0.2 V that the project asks for. The replica's current source still keeps 89 mV over its Vdsat.
-- Varactor C(V) at the top of the tune range. The varactor starts to accumulate at vtune 1.22 to 1.29 V at every corner, so its capacitance stops falling there and rises again above it (see the C(V) plot). The tuning gain between about 1.2 and 1.5 V has not been measured, so your PLL should not rely on it. A change of the varactor's structure is needed to mend it.
-- CI time. Clean-clone runs of the sign-off took 138.0 to 158.2 CPU-minutes and 25.2 to 28.2 minutes of wall time on 8 cores with the same decks, against a budget of 150 CPU-minutes and 30 minutes, so a run on a slow host can miss it.
-- Phase noise stretch. The estimate at tt is -115.9 dBc/Hz against the stretch goal of -118 dBc/Hz. The tail mirror device is the largest single source (see the noise plot).
+- Device stress. At ff_cold some devices see up to 2.12 V against the specification's 1.98 V limit (stress bench in the clean-clone CI run of eee8232, extracted core). In steady oscillation the tank devices stay within 1.975 V, and the buffer and divider, on their own logic supplies, within 1.947 V. The excess comes from bank-code changes: a select inverter inside the core overshoots the supply when its bit rises through the bit driver's resistance, and a bank bias line dips below vss. This is the sixth attempt at this row, so expect the worst stress at 1.98 V and cold while the band code changes.
+- Varactor bias headroom. At the slow, cold corners vgb sits 0.086 V below the 1.62 V supply, short of the 0.2 V that the project asks for (cv bench in the clean-clone CI run of eee8232, schematic). The replica's current source still keeps 27 mV over its Vdsat. The varactor body at 0.45 V costs about 80 mV of that room, and buys a tuning gain that keeps its sign over the whole tune range.
+- Phase noise stretch. The estimate at tt is -115.8 dBc/Hz against the stretch goal of -118 dBc/Hz (pnoise bench in the same CI run). The tail mirror device is the largest single source (see the noise plot).
 
 ## Plots
 
+The plots come from `make datasheet-plots` in a clean clone of commit eee8232, which runs the benches below into `build/plots/` and redraws every plot.
+
 ![Band map at tt](bands_tt.png)
 
-The band map shows each code's frequency at vtune 0.3 and 1.5 V at tt. It spans 2.192 to 2.634 GHz with at least 15.8 MHz of overlap between neighbouring codes. It comes from the bands bench at tt in the CI run on the extracted core, with a 15 ps step, drawn by `scripts/plot_bands.py`.
+The band map shows each code's frequency at vtune 0.3 and 1.5 V at tt. It spans 2.191 to 2.647 GHz with at least 25.1 MHz of overlap between neighbouring codes. It comes from the bands bench at tt on the extracted core, with a 15 ps step, drawn by `scripts/plot_bands.py`.
+
+![Tuning gain over the corners](tuning_gain.png)
+
+The tuning gain of code 31, the lowest of the codes, is drawn between tunes 0.1 V apart at the model bench's four corners. It stays positive over the whole tune range, from 4.2 MHz/V (ss_hot, 1.4 to 1.5 V) to 57.0 MHz/V (ff_cold, 0.8 to 0.9 V), and peaks near mid-tune, where the band search leaves vtune. Size your loop for the whole spread: at the ends of the range it sees up to about 13 times less gain than the largest. It comes from the model bench's fit runs on the extracted core, each tune read from its own operating point, drawn by `scripts/plot_tuning.py`.
 
 ![Varactor C(V) over the corners](cv_corners.png)
 
-The varactor pair's capacitance across the tank at 2.44 GHz, as biased by the replica, is drawn against vtune at the five corners. The curves cross near 0.9 V, where the inflection sits, and reach their minimum at 1.22 to 1.29 V. It comes from `signoff sim signoff/vco.toml cv` at the five corners on the schematic (0.5 CPU-minutes in all), drawn by `scripts/plot_cv.py`.
+The varactor pair's capacitance across the tank at 2.44 GHz, as biased by the replica, is drawn against vtune at the five corners. The curves cross near 0.9 V, where the inflection sits, and keep falling past both ends of the tune range, because the body sits at 0.45 V and the channel only depletes further as vtune rises. It comes from the cv bench at the five corners on the schematic, drawn by `scripts/plot_cv.py`.
 
 ![Phase-noise contributions at tt](noise_tt.png)
 
-The largest contributions to the phase noise at 1 MHz, at 2.440 GHz on code 12 at vtune 0.72 V, put the tail mirror device on top, about 3 dB below the -115.9 dBc/Hz total. It is an ISF estimate from the pnoise bench at tt in the CI run on the extracted core (3.0 CPU-minutes), drawn by `scripts/plot_noise.py`.
+The largest contributions to the phase noise at 1 MHz, at 2.437 GHz on code 13 at vtune 0.90 V, put the tail mirror device on top, about 2.9 dB below the -115.8 dBc/Hz total. It is an ISF estimate from the pnoise bench at tt on the extracted core, drawn by `scripts/plot_noise.py`.
 
 ![Start-up at tt](startup_tt.png)
 
-The start-up shows the differential peak on code 31 at vtune 0.3 V after en rises at 20 ns. It reaches 90% of its final 1.02 V 59 ns after enable. It comes from the startup bench at tt in the CI run on the extracted core, with a 10 ps step (0.7 CPU-minutes), drawn by `scripts/plot_startup.py`.
+The start-up shows the differential peak on code 31 at vtune 0.3 V after en rises at 20 ns. It reaches 90% of its final 1.02 V 60 ns after enable. It comes from the startup bench at tt on the extracted core, with a 10 ps step, drawn by `scripts/plot_startup.py`.
 
 ![Layout of the core](layout.png)
 
-The drawn core (pair, tail, bank and fixed capacitors) is 230 by 274 um and passes DRC and LVS. The picture is drawn from the built GDS by `scripts/plot_layout.py` (`make layout-png`).
-
-`make datasheet-plots` runs these benches into `build/plots/` and redraws every plot.
+The drawn core (pair, tail, bank and fixed capacitors) is 230 by 274 um and passes DRC and LVS. Shield tracks at vss run between b3 and b4 and between b4 and the bias lines in each bank row. The picture is drawn from the built GDS by `scripts/plot_layout.py` (`make layout-png`).

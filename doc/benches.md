@@ -1,0 +1,46 @@
+# Benches and cost
+
+Each bench is a plain ngspice deck or a Python command that `signoff` runs at the corners of its rows. This page gives how the benches start and step, and what each costs in CI.
+
+## Extracted core
+
+The core (pair, tail with its segments and dump switches, bank and fixed capacitors) is drawn in Magic from the kit's device generators by `layout/vco_core.tcl` and passes DRC and LVS. Every whole-circuit row simulates its extracted netlist, with capacitance only, its parallel fingers merged by `scripts/merge_fingers.py`, and its couplings under 0.1 fF (533 of 1061 capacitors, 8 fF of 3.35 pF, in the CI run of eee8232) moved to vss at both ends by `scripts/lump_couplings.py`, so that each net keeps its total capacitance. At tt that moved code 16 by +0.29 MHz and cut a 60 ns whole-IP run by 28% (scratch runs of the first bench's operating-point deck).
+
+## Start
+
+The start-up bench, the top bench and the first bench's power-up run enable the VCO during the run, as a user's power-up does. The top bench's search starts 400 ns after enable, and the power-up run holds code 0 until the moment such a search sets code 16, reads it over the search's first count window, and reads it again once the start window has closed.
+
+The other benches, the first bench's decision run among them, start from the enabled operating point with a strong kick that brings the tank near full amplitude within 20 ns. That start is not settled for the slow bias nodes: at the onset of oscillation the tail's gate-drain charge moves, and the 25 us tail filter holds the shift (at ss_cold_lowcap code 16 then reads 11.0 MHz low, first bench in the CI run of eee8232). After a power-up the start window takes that shift up on the reference. The first bench prints, as op_start_offset_mhz, how far the operating-point start reads from the settled power-up at each corner, and takes its settled value from the power-up. Its decision run sets one target 100 MHz below that settled value and one 100 MHz above it, and runs two band searches in one Icarus image from the operating point. The first sets the bank, and the second counts the same div_clk against the other target, so up to its first decision it sees exactly the VCO that it would have set itself. From the operating point the VCO runs up to 11.0 MHz low: the decision above the target is made 99.6 MHz from it at ss_cold, closer than the row's 100 MHz, and the one below 102.2 MHz or more from it (first bench, CI run of eee8232).
+
+The benches that read nothing behind the buffer (bands, b4step, startup, tail, pnoise) load the buffer with the divider's clock load, `benches/divider_load.spice`, in place of the divider: at tt the bands bench read every code within 0.13 MHz of the whole divider at about six tenths of the CPU time.
+
+## Step caps
+
+Benches use a 4 or 5 ps step cap where a waveform's shape or peak is read (pnoise, stress, tail, power, the core bench and the divider checks; the buffer's supply ramp uses 50 ps), 10 ps for the startup and search runs, 15 ps for the bands and model runs (20 ps for the bands bench's mismatch samples), and 25 ps for the 4 us read of the b4step bench. Each deck that steps above 10 ps states its figures' error against finer runs at tt and at each row's worst corner (for b4step, runs with a tighter Newton tolerance, because its 4 us reading follows that tolerance more than the cap), and a 15 ps cap made the search runs slower, not faster. `.ci/run` prints the whole run's wall and CPU time at its end.
+
+The bands bench reads every frequency low from its 15 ps step cap, 0.12 to 0.17% against 5 ps from a 10 ps cap and 4.3 to 6.9 MHz more from 15 ps (the deck states the errors at each row's worst corner), and, from its start at the enabled operating point, as the first bench's op_start_offset_mhz shows at code 16: 1.4 to 2.5 MHz low at tt, ss_hot and ff_cold, 9.6 MHz at ss_cold and 11.0 MHz at ss_cold_lowcap. Both are optimistic for the lowest frequency and pessimistic for the highest; the lowest frequency at ss_cold_lowcap would still sit near 2.31 GHz, 50 MHz inside its limit. The overlaps are differences of neighbouring codes in one run, which both offsets leave within a fraction of a MHz.
+
+## Cost in CI
+
+| Bench | What it runs | Runs in CI | CPU minutes per run |
+|---|---|---|---|
+| bands | two tune passes (0.3 and 1.5 V) from the operating point, each stepping all 32 codes in Gray order, 15 ps step cap, divider's clock load | 5 corners and 8 mismatch samples at tt, which step at 20 ps | 1.9 to 2.1, 1.5 to 1.6 a sample |
+| startup | code 31 at vtune 0.3 V, enable after a settled bias, 10 ps step cap, divider's clock load | 4 corners | 0.6 to 0.7 |
+| stress | codes 0, 15, 16 and 31 at vtune 0.3 and 1.5 V, every terminal pair, whole IP, with the worst pair also split into steady oscillation, bank-code changes, and buffer and divider | ff_cold | 1.5 |
+| tail | tail Vds against a replica's Vdsat, codes 0, 15, 16 and 31, divider's clock load | ss_cold | 0.5 |
+| power | supply power of the whole IP on code 31 | tt | 0.4 |
+| buffer | loop gain of the buffer and of both logic supplies in AC, and self-bias after a supply ramp | 5 corners | 0.1 |
+| divider | buffer and divider driven at 2.9 GHz with 0.4 V on each side | 5 corners | 0.1 to 0.2 |
+| cv | varactor C(V) as biased, its fold over the gate swing, and the replica's current and headroom | 5 corners | 0.1 |
+| b4step | the search's first b4 step, tail_bias 125 ns and 4 us after it and the next window's frequency, one 4 us run with a 25 ps step cap, divider's clock load | 5 corners | 3.5 to 4.7 |
+| pnoise | code and tune search to 2.44 GHz, then the ISF estimate, divider's clock load | 4 corners | 2.4 to 3.3 |
+| first | divider at the top of the band, code 16 after a power-up, set when a search would set it (1.45 us), and from the operating point, then one run of two searches from the operating point with the divider and the logic up to their first decisions (0.66 us) | 5 corners | 5.9 to 7.4 |
+| top | whole IP with band_cal in d_cosim, whole search with the 8-cycle window (3.1 us) | tt | 12.6 |
+| core | the drawn core alone with the inductor, code 31, 80 ns after a strong kick (core configuration, Magic's extraction with every finger) | 4 corners and two planted faults | 0.5 |
+| model | a fit run (each bit alone at mid-tune, then code 31 at 13 tunes 0.1 V apart, each from its operating point) and a check run (every code at mid-tune in Gray order) side by side, 15 ps step cap, then the search on the model in Icarus | 4 corners and the MSB fault | 2.1 to 2.3, 1.6 to 1.9 in the fault |
+| logic | the sequencer's and band search's testbenches in Icarus | once | 0.1 |
+| flow | the stock OpenROAD flow on vco_cal and timing at the slow and fast corners | once | 2.5 of wall time on two cores |
+
+Each figure is one run's time in the clean-clone `.ci/run` of commit eee8232, behind the results, from its run folders (first to last file written; every run is one ngspice at a time, 8 runs at once), except model, which prints the CPU time of its two runs side by side. That run took 23.5 minutes of wall time and 130.1 CPU-minutes on 8 cores, within 30 minutes and 150 CPU-minutes. By bench the sums were first 34, bands 22, b4step 21, top 13, pnoise 11, model 8.9 and its MSB fault 6.9, and the core configuration about 2 CPU-minutes. The whole IP's runs took 17.5 minutes, where top started 4.9 minutes in and ended at 17.5 minutes; its faults took 4.0 minutes, and the core configuration followed in about 1.5 minutes. Earlier runs of the same sign-off before the varactor change, commits c878c35 to 61eb7b7, took 138.0 to 158.2 CPU-minutes with the same decks, the spread coming from the host's load, so a run on a slow host can still come near 150. On two cores signoff runs two simulations at a time, so the same run needs at least 65 minutes there.
+
+Outside CI, `make crossings` runs each block's shortest bench at the corner crossings, and `doc/crossings.md` records what it gave.
