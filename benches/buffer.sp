@@ -28,8 +28,8 @@ Iout 0 xbuf.mp dc 0 ac 0
 
 * Supply loop probes
 * Each logic supply regulates through its pass gate and its supply node, a
-* two-node loop read the same way. At 1.62 V the pass device is fully on and
-* the loop gain stays below unity.
+* two-node loop read the same way. With slow devices at 1.62 V the pass
+* device is fully on and the loop gain stays below unity.
 Ibuf_gate 0 xbuf_supply.gate dc 0 ac 0
 Ibuf_supply 0 buffer_supply dc 0 ac 0
 Idiv_gate 0 xdiv_supply.gate dc 0 ac 0

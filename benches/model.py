@@ -72,8 +72,9 @@ BIT_CODES = (0, 1, 2, 4, 8, 16)
 # Code 31, the lowest tuning gain, at every tune from 0.3 to 1.5 V in 0.1 V
 # steps, each pass from its own operating point, so that the gain is read
 # settled, as a loop that moves vtune slowly sees it. Stepping vtune every
-# 10 ns in one run read the gain up to 5 MHz/V off at tt, because the
-# varactor gates recover from each step through 20 kOhm and 1.6 pF.
+# 10 ns in one run read the gain up to 5.4 MHz/V off at tt (scratch runs),
+# because the varactor gates recover from each step through 20 kOhm and
+# 1.6 pF.
 TUNES = tuple(round(0.3 + 0.1 * step, 1) for step in range(13))
 TUNE_CODE = 31
 TUNE_CODES = (TUNE_CODE,)

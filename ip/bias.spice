@@ -70,7 +70,7 @@ Xvg_source replica vg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=2 nf=48 ad=
 * varactor at 85 C, and a lower body would lift vgb into the replica's
 * current source at ss_cold. The divider draws 1 uA from vmid. The MIM holds
 * the node against the varactors' second-harmonic current and filters the
-* divider's noise above about 400 kHz.
+* divider's noise.
 Xbody_top vmid vbody vss sky130_fd_pr__res_high_po w=0.35 l=495
 Xbody_bottom vbody vss vss sky130_fd_pr__res_high_po w=0.35 l=495
 Xbody_cap vbody vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

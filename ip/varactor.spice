@@ -19,13 +19,13 @@ Xrb_p gate_p vgb vdd sky130_fd_pr__res_high_po w=0.35 l=21
 Xrb_n gate_n vgb vdd sky130_fd_pr__res_high_po w=0.35 l=21
 
 * Inversion varactors
-* Source and drain on vtune, body on vbody (0.4 V) in an isolated p-well.
-* A body on vtune made the device a MOS capacitor that accumulates and
-* overlaps more as the gate falls below vtune, and the frequency fell again
-* above about 1.4 V. Held at the bottom of the tune range, the body keeps
-* every junction reverse-biased or within 0.1 V of zero, and the channel
-* only depletes further as vtune rises. 37 um2 of gate keeps the tuning
-* range near twice the largest bank step.
+* Source and drain on vtune, body on vbody (0.45 V) in an isolated p-well.
+* A body on vtune made the device a MOS capacitor whose capacitance grows
+* again as the gate falls below vtune, and the frequency fell again above
+* about 1.4 V. With the body fixed the channel only depletes further as
+* vtune rises. Its junctions see at most 0.15 V forward, at the bottom of
+* the tune range. 37 um2 of gate keeps the tuning range near twice the
+* largest bank step.
 Xvar_p vtune gate_p vtune vbody sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.7 ps=84.7
 Xvar_n vtune gate_n vtune vbody sky130_fd_pr__nfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.7 ps=84.7
 

@@ -18,7 +18,7 @@ The analog IP is the subcircuit `vco` in `ip/vco.spice`. The power-up sequencer 
 | vtune | input | 0.3 to 1.5 V | Fine tuning. Frequency rises with vtune over the whole range at every corner, by 4.18 to 56.98 MHz/V on code 31 between tunes 0.1 V apart (model bench in the clean-clone CI run of eee8232, extracted core, see the tuning gain plot). It draws no DC current apart from junction leakage, which reaches about 1 nA a varactor at 85 C with vtune at 0.3 V, where the junctions see 0.15 V forward (operating point of one varactor device, tt models at 85 C, schematic). It must sit at 0.9 V while the band search runs. |
 | b0 to b4 | input | CMOS, vdd or vss | Band code, b4 the most significant bit. Code 0 gives the highest frequency and code 31 the lowest. |
 | outp, outn | output | about 1 V differential peak | Tank nodes, already loaded by the buffer. Any load you add joins the tank capacitance and moves the band down. |
-| div16 | output | CMOS, vss to the divider's logic supply | The VCO divided by 16 (137 to 165 MHz over the band at tt). The divider runs from its own supply, which the IP holds near 1.6 V at high vdd (1.58 V at tt, 1.65 V at ff_cold) and which follows vdd at 1.62 V (buffer bench in the clean-clone CI run of eee8232, schematic). The benches load it with one sky130_fd_sc_hd__inv_1 on vdd. |
+| div16 | output | CMOS, vss to the divider's logic supply | The VCO divided by 16 (137 to 165 MHz over the band at tt). The divider runs from its own supply, which the IP holds at 1.52 to 1.65 V over the corners (1.58 V at tt) and which follows vdd with slow, cold devices at 1.62 V (buffer bench in the clean-clone CI run of eee8232, schematic). The benches load it with one sky130_fd_sc_hd__inv_1 on vdd. |
 
 ## Calibration logic
 

@@ -93,7 +93,7 @@ The stress row was worked again from 2.43 V (signoff sim stress at ff_cold, extr
 | 5 | the buffer and divider each on a logic supply held near 1.62 V | 2.247 V | 2.247 V | 1.948 V | 1.973 V |
 | 6 | a second shield between b3 and b4, and b4 beside vss in the bus | 2.129 V | 2.129 V | 1.948 V | 1.973 V |
 
-The shields cut the coupling of bias0 to b4 from 88 fF to under 10 fF, and bias0's dip from -0.45 to -0.13 V. The logic supply is a pass pfet_01v8_lvt whose gate a sense pfet referenced to vmid lifts once the node passes about 1.6 V, with 20 pF of MOS decoupling. It holds 1.58 V at tt and 1.65 V at ff_cold, and at 1.62 V the pass device is fully on and the node follows vdd (buffer bench, schematic). The divider still divides 2.9 GHz exactly at every corner (row divider_margin). In scratch runs at ss_cold it divided at 1.55 V and failed at 1.50 V, so the supply sits about 45 mV above that edge. Both supply loops keep at least 76 degrees of phase margin where they regulate (row supply_stability). div16 now swings to the logic supply, which sits 0.2 V below vdd at tt and still drives a sky130_fd_sc_hd inverter on vdd.
+The shields cut the coupling of bias0 to b4 from 88 fF to under 10 fF, and bias0's dip from -0.45 to -0.13 V. The logic supply is a pass pfet_01v8_lvt whose gate a sense pfet referenced to vmid lifts once the node passes about 1.5 to 1.65 V, by corner, with 20 pF of MOS decoupling. It holds 1.58 V at tt and 1.65 V at ff_cold, and with slow, cold devices at 1.62 V the pass device is fully on and the node follows vdd (buffer bench in the clean-clone CI run of eee8232, schematic). The divider still divides 2.9 GHz exactly at every corner (row divider_margin). In scratch runs at ss_cold it divided at 1.55 V and failed at 1.50 V, so the supply sits about 45 mV above that edge. Both supply loops keep at least 76 degrees of phase margin where they regulate (row supply_stability). div16 now swings to the logic supply, which sits 0.2 V below vdd at tt and still drives a sky130_fd_sc_hd inverter on vdd.
 
 With the varactor body at 0.45 V as well, the clean-clone CI run of eee8232 read 2.125 V, with 1.975 V in steady oscillation and 1.947 V in the buffer and divider. What stays above 1.98 V is in the bank select. When a bit rises, the select inverter's bit_n node jumps to 2.13 V, because a 0.1 ns edge through the 1 kOhm bit driver reaches an inverter of 0.42 and 0.84 um with almost no load. bias1 still dips to -0.13 V in the change from code 31 to code 0, from neighbouring bias tracks. With no code change at all, the b4 switches see 2.005 V from gate to plates at code 31, because the plates swing 25 mV below vss, and the bit pins ripple up to 1.99 V through their drivers. At a 1.98 V supply any node driven to one rail through a finite impedance and coupled to a switching neighbour crosses that rail, and any device with a terminal on the other rail is then over the limit. Meeting the row would need each bit re-driven inside the core next to its switches, the select logic on a supply below vdd with slower edges, the on-state plates biased a little above vss, and break-before-make. That is a rework of the select row and the bank tracks that was not done here, so the row stays pending with 2.13 V.
 
