@@ -194,6 +194,12 @@ def block_runs(env, corner):
     return passes, transistors
 
 
+def tune_readings(passes):
+    """{code: frequency at each of TUNES} from the fit run's tune passes"""
+    return {code: [next(frequency for reading_code, frequency, _ in readings if reading_code == code)
+                   for readings in passes[1:]] for code in TUNE_CODES}
+
+
 def fit(passes, corner):
     for (tune, _, _), readings in zip(FIT_PASSES, passes):
         for code, frequency, amplitude in readings:
@@ -201,8 +207,7 @@ def fit(passes, corner):
                   f" {amplitude:.3f} V peak")
     bits = {code: (frequency, amplitude) for code, frequency, amplitude in passes[0] if code in BIT_CODES}
     full = next(frequency for code, frequency, _ in passes[0] if code == 31)
-    tune_frequencies = {code: [next(frequency for reading_code, frequency, _ in readings if reading_code == code)
-                               for readings in passes[1:]] for code in TUNE_CODES}
+    tune_frequencies = tune_readings(passes)
     fixed = dict(SETTLING, pn_1mhz_dbc=PHASE_NOISE_DBC.get(corner, WORST_PHASE_NOISE_DBC))
     if corner not in PHASE_NOISE_DBC:
         print(f"model: {corner}: no phase noise figure of its own, the worst corner's"
@@ -226,7 +231,7 @@ def fit(passes, corner):
 
 def tuning_gains(passes, corner):
     """Least and largest tuning gain of code 31 between neighbouring tunes, in MHz/V"""
-    readings = [next(frequency for code, frequency, _ in readings if code == TUNE_CODE) for readings in passes[1:]]
+    readings = tune_readings(passes)[TUNE_CODE]
     gains = []
     for low, high, low_frequency, high_frequency in zip(TUNES, TUNES[1:], readings, readings[1:]):
         gains.append((high_frequency - low_frequency) / (high - low) / 1e6)
