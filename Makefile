@@ -47,9 +47,13 @@ clean:
 # Each block's shortest bench at the corner crossings, outside CI
 # Every bench runs even when an earlier one misses a row, and the target
 # fails at the end if any did.
+# The stress bench runs at every process corner at high supply.
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_cold_lowcap,ff_cold_highcap
+STRESS_CORNERS := ss_cold_hv,ss_hot_hv,sf_cold_hv,sf_hot_hv,fs_cold_hv,fs_hot_hv
 crossings: logic decks extracted
 	$(SIGNOFF) sim make/crossings_core.toml core --corner $(CROSSING_CORNERS) --out build/crossings/core
 	@status=0; for bench in cv buffer divider; do \
-	    $(SIGNOFF) sim make/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench || status=1; \
-	done; exit $$status
+	    $(SIGNOFF) sim make/crossings.toml $$bench --corner $(CROSSING_CORNERS),$(STRESS_CORNERS) --samples 0 --out build/crossings/$$bench || status=1; \
+	done; \
+	$(SIGNOFF) sim make/crossings.toml stress --corner $(STRESS_CORNERS) --samples 0 --out build/crossings/stress || status=1; \
+	exit $$status

@@ -28,6 +28,9 @@ Ikick outp outn PWL(0 0 1n 0 1.05n 2m 1.25n 2m 1.3n 0)
 Xcore vdd 0 vmid outp outn tail_bias b0 b1 b2 b3 b4 vco_core
 Xtank outp outn loss inductor
 
+* KLU runs these transients about a tenth faster than Sparse
+.options klu
+
 .control
 set num_threads=1
 save v(outp) v(outn)

@@ -21,6 +21,9 @@ Xbuf buffer_supply 0 inp inn outp outn buffer
 Xdiv divider_supply 0 outp div16 divider
 Cdiv div16 0 7f
 
+* KLU runs these transients about a tenth faster than Sparse
+.options klu
+
 .control
 set num_threads=1
 * Run 19 output periods

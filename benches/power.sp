@@ -25,6 +25,9 @@ Ikick outp outn PWL(0 0 1n 0 1.05n 2m 1.25n 2m 1.3n 0)
 
 Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn div16 vco
 
+* KLU runs these transients about a tenth faster than Sparse
+.options klu
+
 .control
 set num_threads=1
 save i(vdd) v(vdd)

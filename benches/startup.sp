@@ -32,6 +32,9 @@ Ikick outp outn PWL(0 0 20n 0 20.05n 1u 20.1n 0)
 Xvco vdd 0 iref en vmid vtune b0 b1 b2 b3 b4 outp outn clk vco_analog
 Xload vdd 0 clk divider_load
 
+* KLU runs these transients about a tenth faster than Sparse
+.options klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(xvco.tail_bias)

@@ -38,6 +38,9 @@ Vreplica_gate replica_gate 0 0.75
 Vreplica_drain replica_drain 0 0.5
 Xreplica replica_drain replica_gate 0 0 sky130_fd_pr__nfet_01v8 w=1080 l=1 nf=25 ad=313.2 as=313.2 pd=2174.5 ps=2174.5
 
+* KLU runs these transients about a tenth faster than Sparse
+.options klu
+
 .control
 set num_threads=1
 save v(xvco.xcore.tail) v(xvco.xcore.tail_source) v(xvco.xcore.segment4) v(xvco.xcore.segment4_source) v(xvco.tail_bias)

@@ -64,6 +64,7 @@ def preamble(env, title, settled, divider=True):
         if not Path(path).is_file():
             raise SimulationError(f"{path} not found")
     lines = [title, *(f'.include "{path}"' for path in includes)]
+    lines += ["", "* KLU runs these transients about a tenth faster than Sparse", ".options klu"]
     lines += [
         "",
         "* Supplies and references",
