@@ -28,8 +28,12 @@ Iout 0 xbuf.mp dc 0 ac 0
 
 * Supply loop probes
 * Each logic supply regulates through its pass gate and its supply node, a
-* two-node loop read the same way. With slow devices at 1.62 V the pass
-* device is fully on and the loop gain stays below unity.
+* two-node loop read the same way once the error amplifier's inner nodes are
+* folded into the path from supply to gate. The Miller capacitor joins the two
+* nodes directly, so the reading also counts its passive coupling. A break at
+* the amplifier's feedback input read 2 to 3 degrees more margin and a lower
+* crossing, so the two-node figure is the cautious one. With slow devices at
+* 1.62 V the pass device is in dropout and the loop gain stays low.
 Ibuf_gate 0 xbuf_supply.gate dc 0 ac 0
 Ibuf_supply 0 buffer_supply dc 0 ac 0
 Idiv_gate 0 xdiv_supply.gate dc 0 ac 0
@@ -39,9 +43,11 @@ Idiv_supply 0 divider_supply dc 0 ac 0
 set num_threads=1
 
 * Start-up from the supply ramp
-* Timed from the buffer's own supply, which stops rising near 1.5 V at tt
+* Timed from the buffer's own supply, which settles near 1.62 V
 tran 50p 400n uic
 meas tran vfinal find v(buffer_supply) at=400n
+meas tran buffer_supply_v find v(buffer_supply) at=400n
+meas tran divider_supply_v find v(divider_supply) at=400n
 let level = 0.9 * vfinal
 meas tran t90 when v(buffer_supply)=$&level rise=1
 meas tran bias find v(xbuf.gp) at=400n
