@@ -82,6 +82,28 @@ A body that follows vtune does not mend the curve, because the capacitance that 
 
 A fixed body puts its body effect into the replica, whose Vgs sets vgb. With the body at 0.3 V, vgb would sit 59 mV below a 1.62 V supply at ss_cold, under the replica source's Vdsat. At 0.45 V, with the replica widened from 1500 to 2000 um (14 nA per um) and its pfet mirror from 240 to 480 um for a Vdsat near 60 mV, the replica's source stays saturated at ss_cold. vdd minus vgb falls there from 0.164 to 0.086 V, further below the project's 0.2 V (row replica_supply_headroom, still pending).
 
+## Varactor bias headroom, attempt 3
+
+vgb sits one C(V) inflection voltage above vmid, so vdd minus vgb at ss_cold is set by the varactor's device and not by the bias circuit. The third attempt looked for the nfet_01v8 geometry whose inflection is lowest at ss, -40 C, with the replica kept on the same gate length and finger width and its current density set to match the inflection. In scratch runs over the kit's bins (body at 0.45 V, channel at 0.9 V) the inflection falls steadily with gate length and hardly moves with finger width above 2 um. Short gates raise it through the halo implant, and fingers under 1 um raise it by 10 to 100 mV.
+
+| Gate length | Finger width | Inflection at ss_cold | vdd minus vgb at ss_cold | Source |
+|---|---|---|---|---|
+| 0.15 um | 5 um | 0.715 V | | scratch |
+| 0.25 um | 5 um | 0.700 V | | scratch |
+| 0.35 um | 5 um | 0.661 V | 0.070 V, replica at 24.5 uA | signoff sim cv |
+| 0.5 um (attempt 2) | 5 um | 0.642 V | 0.086 V | signoff sim cv |
+| 0.75 um | 5.1 um | 0.623 V | 0.104 V | signoff sim cv |
+| 1 um | 4.75 um | 0.612 V | 0.114 V | signoff sim cv |
+| 2 um | 4.75 um | 0.584 V | 0.137 V | signoff sim cv |
+| 4 um | 5 um | 0.571 V | 0.149 V by hand | scratch |
+| 20 um | 5 um | 0.558 V | 0.162 V by hand | scratch |
+
+No length reaches 0.2 V. The inflection levels off near 0.56 V, and the replica's density falls with the length (0.3 nA per um at 20 um, or 90 mm of replica width for 27 uA). Spending the 60 mV inflection tolerance does not close the gap either, because the replica's Vgs falls faster with temperature than the inflection does and ss_hot reaches the tolerance first: at best 0.17 V at 4 to 8 um.
+
+Long gates also cost Q. The channel's resistance grows with the square of the length. The kit's nfet_01v8 is quasi-static (acnqsmod = 0), so the signoff benches do not see it. With the AC NQS model turned on in a scratch copy, the Q at mid-tune, tt, fell from 4.5 at 0.5 um to 2.1 at 0.75 um and 1.4 at 1 um, and the capacitance at 2 um no longer followed the gate at 2.44 GHz. The varactor is about a thirtieth of the tank capacitance, so by hand 0.75 um adds about 9% to the tank loss at mid-tune.
+
+The best candidate, 51 um by 0.75 um in 10 fingers a side with a replica of 3700 um by 0.75 um at 7.5 nA per um, read 0.104 V at ss_cold and held every other row it bears on (signoff sim cv, model, bands and pnoise on the schematic bias block and varactor, with the cv, model and bands rows met at their corners and -115.7 dBc/Hz at tt). It was not kept. An 18 mV gain on a row that stays unmet does not pay for a tank loss that the sign-off cannot see, so the varactor stays at 0.5 um and the row at 0.086 V. Because the inflection must sit at vtune 0.9 V, vgb is 0.9 V plus the inflection voltage whatever circuit makes it. Meeting the row needs a varactor device other than nfet_01v8, a body nearer the channel (which brings back the junction leakage of the 0.6 V body above), or a limit set for the slow, cold corners.
+
 ## Device stress at ff_cold, attempts 4 to 6
 
 The stress row was worked again from 2.43 V (signoff sim stress at ff_cold, extracted core, each attempt on top of the one before):
@@ -96,6 +118,24 @@ The stress row was worked again from 2.43 V (signoff sim stress at ff_cold, extr
 The shields cut the coupling of bias0 to b4 from 88 fF to under 10 fF, and bias0's dip from -0.45 to -0.13 V. The logic supply is a pass pfet_01v8_lvt whose gate a sense pfet referenced to vmid lifts once the node passes about 1.5 to 1.65 V, by corner, with 20 pF of MOS decoupling. It holds 1.58 V at tt and 1.65 V at ff_cold, and with slow, cold devices at 1.62 V the pass device is fully on and the node follows vdd (buffer bench in the clean-clone CI run of eee8232, schematic). The divider still divides 2.9 GHz exactly at every corner (row divider_margin). In scratch runs at ss_cold it divided at 1.55 V and failed at 1.50 V, so the supply sits about 45 mV above that edge. Both supply loops keep at least 76 degrees of phase margin where they regulate (row supply_stability). div16 now swings to the logic supply, which sits 0.2 V below vdd at tt and still drives a sky130_fd_sc_hd inverter on vdd.
 
 With the varactor body at 0.45 V as well, the clean-clone CI run of eee8232 read 2.125 V, with 1.975 V in steady oscillation and 1.947 V in the buffer and divider. What stays above 1.98 V is in the bank select. When a bit rises, the select inverter's bit_n node jumps to 2.13 V, because a 0.1 ns edge through the 1 kOhm bit driver reaches an inverter of 0.42 and 0.84 um with almost no load. bias1 still dips to -0.13 V in the change from code 31 to code 0, from neighbouring bias tracks. With no code change at all, the b4 switches see 2.005 V from gate to plates at code 31, because the plates swing 25 mV below vss, and the bit pins ripple up to 1.99 V through their drivers. At a 1.98 V supply any node driven to one rail through a finite impedance and coupled to a switching neighbour crosses that rail, and any device with a terminal on the other rail is then over the limit. Meeting the row would need each bit re-driven inside the core next to its switches, the select logic on a supply below vdd with slower edges, the on-state plates biased a little above vss, and break-before-make. That is a rework of the select row and the bank tracks that was not done here, so the row stays pending with 2.13 V.
+
+## Device stress at ff_cold, attempts 7 and 8
+
+Both attempts were drawn, passed DRC and LVS, and were run on the extracted core with `signoff sim stress` at ff_cold, but neither landed, because the reworked core made every whole-IP run about 1.8 times slower. The startup bench at tt took 179 s against 100 s for the landed core, in two runs started together on the same host. A schematic run of the same bench took 113 s against 68 s, so the cost comes from the circuit and not from its extraction. Across the whole-IP benches that is several tens of CPU-minutes in CI, which no saving here pays for.
+
+Attempt 7 re-drove each bank bit inside the core. Each bit's select ran from a third logic supply below vdd (select_supply) and had 16 devices: an input inverter, a set inverter, a delay node that falls through a current limiter (an nfet with its gate on vmid) into a MOS capacitor, an inverter and a driver for the switch gates, an inverter between vmid and vss for the bias line, and a second small one for the dump switches' gates, whose low level is the segment's own drain. When a bit cleared, its bias line rose at once and the switch gates fell 5.4 to 6.5 ns later (scratch runs of the select alone at tt, ss and ff, cold and hot), so the plates were near 0.5 V when the switches opened. This removed every bank cause of the landed 2.125 V. The extracted run read 2.003 V, and the worst pairs were the bit pins themselves: b4, held high while b0 to b3 rose, was kicked 23 mV above vdd through 1.2 fF to b3 and about 0.6 fF to other lines along its 230 um channel line.
+
+Attempt 8 kept attempt 7 and gave each bit pin a short line over its own select group, with its port label there and vss beside it. The extracted run read 1.986 V, with 1.975 V in steady oscillation and 1.947 V in the buffer and divider. Everything left above 1.98 V sits within 7 mV of it, on nodes driven to a rail while a device with a terminal on the other rail looks at them:
+
+| Pair | Figure | Cause |
+|---|---|---|
+| pass_n gate to body in the bias block (late against vss) | 1.986 V | the tail_bias ripple reaches late through the 40 um pass device, and late is held at vdd by a 0.84 um inverter |
+| pass_p gate to body (late_n against vdd) | 1.984 V | the same, on late_n |
+| an input inverter's nfet, drain to gate (bit_n against b4) | 1.984 V | bit_n dips below vss while b4 is held at vdd |
+| bit pins against vss | 1.981 V | a rising neighbour kicks a pin that sits at vdd |
+| en_n, en_late in the bias block | 1.980 V | the same at a fraction of a millivolt |
+
+At a 1.98 V supply any device with its gate on a pin at vdd, or with one terminal on a rail and another on a node that ripples past the opposite rail, is over the limit by the ripple. Meeting the row needs, beyond attempt 8, the bias block's enable logic on a supply below vdd with its pfets' wells on that supply, and each bit and enable pin taken in through a res_high_po divider whose upper resistor sits over an n-well on that supply, so that no device has its gate on a pin. All of it must fit the CI budget, which today means a select of far fewer devices. The circuit of attempts 7 and 8 is described here and was not landed, so the core stays as in attempt 6.
 
 ## Band shifted up at ff_cold
 
