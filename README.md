@@ -1,6 +1,6 @@
 # gasket-lc
 
-gasket-lc is a self-calibrating 2.4 GHz LC VCO for a Bluetooth Low Energy synthesizer on SKY130. A complementary cross-coupled pair (nfet_01v8_lvt over pfet_01v8_lvt) drives a lumped 2 nH tank with a 5-bit MIM bank and an AC-coupled inversion varactor, whose gates are biased at the C(V) inflection so that the swing-averaged capacitance does not move with amplitude, and whose body is held at half of vmid so that the frequency rises with vtune over the whole tune range. A self-biased buffer drives a TSPC divide-by-16, both on logic supplies held near 1.6 V at high vdd, and a successive-approximation band search in SystemVerilog finds the band at power-up from a 32 MHz reference.
+gasket-lc is a self-calibrating 2.4 GHz LC VCO for a Bluetooth Low Energy synthesizer on SKY130. A complementary cross-coupled pair (nfet_01v8_lvt over pfet_01v8_lvt) drives a lumped 2 nH tank with a 5-bit MIM bank and an AC-coupled inversion varactor, whose gates are biased at the C(V) inflection so that the swing-averaged capacitance does not move with amplitude, and whose body is held at half of vmid so that the frequency rises with vtune over the whole tune range. A self-biased buffer drives a TSPC divide-by-16, each on a logic supply regulated to 1.625 V from vmid, and a successive-approximation band search in SystemVerilog finds the band at power-up from a 32 MHz reference.
 
 ```
  iref ─► bias ─(tail_bias, en)──────────────┐        vmid ─► bias ─► vgb, vbody

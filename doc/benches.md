@@ -14,6 +14,10 @@ The other benches, the first bench's decision run among them, start from the ena
 
 The benches that read nothing behind the buffer (bands, b4step, startup, tail, pnoise) load the buffer with the divider's clock load, `benches/divider_load.spice`, in place of the divider: at tt the bands bench read every code within 0.13 MHz of the whole divider at about six tenths of the CPU time.
 
+## Solver
+
+Every transient deck solves its matrix with KLU (`.options klu`), and the pnoise bench's ISF and oscillation runs did so before. KLU cannot run `.noise`, so the noise decks of `gasket/phase_noise.py` force Sparse. Side by side on one host, KLU ran the bands bench at tt 15% faster than Sparse, the startup bench at tt 11% and the b4step bench at ss_cold_lowcap 9% (plain `signoff sim` runs of each bench with each solver, started together). The bands and startup figures were the same to four digits, and b4step's 4 us reading moved from 2.303 to 2.308 mV, within the error stated in its deck.
+
 ## Step caps
 
 Benches use a 4 or 5 ps step cap where a waveform's shape or peak is read (pnoise, stress, tail, power, the core bench and the divider checks; the buffer's supply ramp uses 50 ps), 10 ps for the startup and search runs, 15 ps for the bands and model runs (20 ps for the bands bench's mismatch samples), and 25 ps for the 4 us read of the b4step bench. Each deck that steps above 10 ps states its figures' error against finer runs at tt and at each row's worst corner (for b4step, runs with a tighter Newton tolerance, because its 4 us reading follows that tolerance more than the cap), and a 15 ps cap made the search runs slower, not faster. `.ci/run` prints the whole run's wall and CPU time at its end.

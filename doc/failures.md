@@ -137,6 +137,15 @@ Attempt 8 kept attempt 7 and gave each bit pin a short line over its own select 
 
 At a 1.98 V supply any device with its gate on a pin at vdd, or with one terminal on a rail and another on a node that ripples past the opposite rail, is over the limit by the ripple. Meeting the row needs, beyond attempt 8, the bias block's enable logic on a supply below vdd with its pfets' wells on that supply, and each bit and enable pin taken in through a res_high_po divider whose upper resistor sits over an n-well on that supply, so that no device has its gate on a pin. All of it must fit the CI budget, which today means a select of far fewer devices. The circuit of attempts 7 and 8 is described here and was not landed, so the core stays as in attempt 6.
 
+## Logic supply set point over process
+
+The logic supplies' set point followed the sense pfet's threshold. At fs, 1.98 V, 85 C the divider's supply sat at 1.805 V and the buffer's at 1.735 V, against 1.65 V at ff_cold, and the divider's TSPC nodes then reached 2.12 V. The supply is now a pass pfet under an error amplifier that compares a res_high_po ratio of the supply with vmid, so the set point is 1.625 V whatever the thresholds. Design failures met on the way, each in the buffer bench at the corners named:
+
+- The lvt pass device leaked 10 uA with its gate at vdd and 67 uA with 0.15 V on it at fs, 1.98 V, 85 C, so the unloaded divider supply drifted to 1.71 to 1.80 V. The pass device is now a standard-threshold pfet_01v8, which leaks 0.4 uA there.
+- A standard pfet mirror load needed 1.3 V at ss_cold and put the input pair in triode. The mirror is lvt.
+- With 10 uA through the feedback ratio the output pole of the unclocked divider's supply fell below the crossing, at about 30 degrees of margin. The ratio now carries 29 uA and the pair has source resistors, and the worst margin is 59 degrees.
+- The first amplifier that met the window had 22 transistors and a start-up assist, and it made the startup bench's transient about 17% slower for each instance (nine rounds of side-by-side runs of its first 100 ns at tt). Every whole-IP bench carries two instances. The amplifier was cut to a five-transistor stage with a resistor tail, six transistors with the pass device, which ran level with the old four-device block in the same rounds. Without the assist a 100 ns ramp to 1.98 V overshoots the set point by up to 0.18 V at fs, 85 C, for about 130 ns.
+
 ## Band shifted up at ff_cold
 
 The bands at ff_cold sat 6% above tt, because the low MIM corner acts on the bank, the fixed capacitors and the coupling capacitors. Code 31 reached only 2.418 GHz against the 2.36 GHz limit. The bank unit was widened from 4.3 to 4.9 um and the varactor by a similar share, which brings code 31 below 2.36 GHz at ff_cold.
