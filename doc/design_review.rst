@@ -203,19 +203,19 @@ The IP stood at two open rows, ``stress`` and ``replica_supply_headroom``, after
    * - DR26
      - At 1.98 V the bank-code change reads 2.17 to 2.18 V at ss and fs, hot and cold, against 2.125 V at the locked ff_cold, and the logic supplies' set point follows the sense pfet's threshold (1.735 and 1.805 V at fs, 1.98 V, 85 C), which took the divider's TSPC nodes to 2.12 V.
      - Stress attempts 7 and 8 re-drove each bank bit inside the core from a logic supply below vdd, with break-before-make and a short line for each bit pin. They took the extracted core's figure to 2.003 and 1.986 V but made every whole-IP run about 1.8 times as long, so they were not landed, and the failure notes give what the rest of the row needs. The logic supplies hold their set point over process (DR30).
-     - The ``stress`` row at ff_cold stays pending (CIFIG_STRESS). ``make crossings`` runs the stress bench at ss, sf and fs at 1.98 V, hot and cold, and ``doc/crossings.md`` records what it gave.
+     - The ``stress`` row at ff_cold stays pending (2.12 V at ff_cold, 1.975 V in steady oscillation and 1.881 V in the buffer and divider, in the clean-clone CI run of b6966af, extracted core). ``make crossings`` runs the stress bench at ss, sf and fs at 1.98 V, hot and cold, and ``doc/crossings.md`` records what it gave.
    * - DR27
      - The phase-noise row judged four corners, and at ss_cold_lowcap the estimate reads -113.7 dBc/Hz, worse than ss_cold's -114.4.
      - The locked row names all five corners, and the project's copy of the lock follows it.
-     - ``pnoise`` at five corners in CI (CIFIG_PN).
+     - ``pnoise`` at five corners in CI (clean-clone CI run of b6966af, extracted core: -115.8 dBc/Hz at tt, -114.4 at ss_cold, -115.6 at ss_hot, -115.1 at ff_cold and -113.7 at ss_cold_lowcap, the worst).
    * - DR29
      - The same ``.ci/run`` took 36.3 minutes and 194.9 CPU-minutes on the review's host against 23.5 and 130.1 on the developers', and the fifth phase-noise run adds about 3 CPU-minutes.
      - Every transient bench now solves with KLU instead of Sparse (``.noise`` keeps Sparse). Side by side on one host this ran the bands bench at tt 15% faster, the startup bench 11% and the b4step bench at ss_cold_lowcap 9%, with the same figures to four digits apart from b4step's 4 us reading (2.308 against 2.303 mV). The new logic supply was held to the old one's simulation cost (DR30). ``doc/benches.md`` states the spread between hosts.
-     - ``.ci/run`` prints its wall and CPU time (CIFIG_CPU).
+     - ``.ci/run`` prints its wall and CPU time. On one host, the clean-clone run of b6966af took 311.8 CPU-minutes and 54.9 minutes against 306.0 CPU-minutes for c6d85b6 before the change, 1.9% more with the fifth phase-noise run added, and both are over 150 CPU-minutes and 30 minutes on that host. The budget stays in the pending list.
    * - DR30
      - The logic supplies' set point has a narrow window: at most about 1.665 V at 1.98 V, where the TSPC nodes overshoot their rail by 0.30 to 0.32 V, and at least about 1.57 V at 1.62 V, ss_cold, where the divider still divides 2.9 GHz. A threshold-referenced sense spreads about 285 mV.
      - Each logic supply is a standard-threshold pass pfet under a five-transistor error amplifier that compares a res_high_po ratio of the supply with vmid, set to 1.625 V and in dropout at 1.62 V. The bank bits stay on their pins, because the select rework that would have put them on a logic supply was not landed (DR26).
-     - Buffer bench at the five corners (rows ``supply_stability``, ``buffer_stability`` and ``buffer_startup``, and each supply's voltage) and ``divider_margin`` at every corner in CI (CIFIG_SUPPLY). ``make crossings`` adds the buffer and divider benches at ff_hot_low and at ss, sf and fs at 1.98 V.
+     - Buffer bench at the five corners (rows ``supply_stability``, ``buffer_stability`` and ``buffer_startup``, and each supply's voltage) and ``divider_margin`` at every corner in CI (clean-clone CI run of b6966af, schematic: 1.586 to 1.627 V 400 ns after the supply ramp, at least 62.0 degrees where the loops regulate, and exact division at every corner). ``make crossings`` adds the buffer and divider benches at ff_hot_low and at ss, sf and fs at 1.98 V.
    * - DR31
      - vdd minus vgb is set by the varactor's inflection, not by the bias circuit, so meeting 0.2 V at ss_cold needs an inflection about 114 mV lower.
      - The third attempt looked for the nfet_01v8 geometry of lowest inflection at ss_cold. The inflection falls with gate length and levels off near 0.56 V, which would leave at most about 0.16 V. The best candidate that held every other row (0.75 um gates, 0.104 V) was not kept, because its channel resistance costs Q that the kit's quasi-static model hides. The row stays pending with this analysis.

@@ -14,25 +14,25 @@ gasket-lc is a self-calibrating 2.4 GHz LC VCO for a Bluetooth Low Energy synthe
 
 ## Results
 
-The figures come from `signoff run` in one `.ci/run` in a clean clone of commit eee8232 (the run behind `make check`). Each row is judged at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high res and cap), ss_hot (1.62 V, 85 C, high res and cap), ff_cold (1.98 V, -40 C, low res and cap) and ss_cold_lowcap (1.62 V, -40 C, low res and cap), and the worst corner is given. Whole-circuit rows simulate the drawn core's extracted netlist with the varactor, bias, logic supplies, buffer and divider as schematics. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis. Every row that is missed stands in `signoff/pending` with its reason, and [Benches and cost](doc/benches.md) gives how each bench runs, its errors and its CPU time.
+The figures come from `signoff run` in one `.ci/run` in a clean clone of commit b6966af (the run behind `make check`). Each row is judged at every corner it names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high res and cap), ss_hot (1.62 V, 85 C, high res and cap), ff_cold (1.98 V, -40 C, low res and cap) and ss_cold_lowcap (1.62 V, -40 C, low res and cap), and the worst corner is given. Whole-circuit rows simulate the drawn core's extracted netlist with the varactor, bias, logic supplies, buffer and divider as schematics. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis. Every row that is missed stands in `signoff/pending` with its reason, and [Benches and cost](doc/benches.md) gives how each bench runs, its errors and its CPU time.
 
 | Row | Limit | Worst figure | At | From |
 |---|---|---|---|---|
-| Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -114.4 dBc/Hz | ss_cold | extracted core |
+| Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -113.7 dBc/Hz | ss_cold_lowcap | extracted core |
 | Phase noise at typical (stretch) | at most -118 dBc/Hz | -115.8 dBc/Hz, missed | tt | extracted core |
-| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2909 GHz | ss_cold_lowcap | extracted core |
+| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2908 GHz | ss_cold_lowcap | extracted core |
 | Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5740 GHz | ss_hot | extracted core |
-| Least overlap of adjacent bands | at least 0 MHz | 21.74 MHz | ss_hot | extracted core |
-| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 2.151 | tt, sample 6 | extracted core with mismatch |
+| Least overlap of adjacent bands | at least 0 MHz | 21.69 MHz | ss_hot | extracted core |
+| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 2.153 | tt, sample 7 | extracted core with mismatch |
 | Differential peak amplitude, code 31 | at least 0.8 V | 0.901 V | ss_hot | extracted core |
-| Start-up to 90% of final amplitude | at most 200 ns | 69.7 ns | ss_hot | extracted core |
+| Start-up to 90% of final amplitude | at most 200 ns | 69.8 ns | ss_hot | extracted core |
 | Largest voltage across any device's terminals | at most 1.98 V | 2.12 V, missed | ff_cold | extracted core |
 | Tail saturation margin over the cycle | at least 0 V | 0.098 V | ss_cold | extracted core |
-| Supply power of the whole IP | at most 18 mW | 7.16 mW | tt | extracted core |
+| Supply power of the whole IP | at most 18 mW | 7.22 mW | tt | extracted core |
 | First search decision, VCO 100 MHz above and below target | correct | correct | every corner | extracted core |
 | Whole search on transistors, 8-cycle window | at most 80 MHz | 31.0 MHz | tt | extracted core |
 | Buffer phase margin | at least 45 deg | 57.2 deg | ss_cold_lowcap | schematic |
-| Buffer self-bias settling after its supply | at most 200 ns | 1.9 ns | ss_cold_lowcap | schematic |
+| Buffer self-bias settling after its supply | at most 200 ns | 11.5 ns | ss_cold | schematic |
 | div16 exactly a sixteenth at the top of the band | exact | exact | every corner | extracted core |
 | div16 exactly a sixteenth at 2.9 GHz, 0.4 V a side | exact | exact | every corner | schematic |
 | First count window after power-up against the settled code | at most 2 MHz | 0.47 MHz | ss_cold_lowcap | extracted core |
@@ -40,10 +40,10 @@ The figures come from `signoff run` in one `.ci/run` in a clean clone of commit 
 | Varactor replica current | 24.8 to 30.3 uA | 25.30 uA | ss_cold | schematic |
 | Replica source headroom over its Vdsat | at least 0 V | 0.027 V | ss_cold | schematic |
 | vdd minus vgb | at least 0.2 V | 0.086 V, missed | ss_cold | schematic |
-| tail_bias step when b4 is set, 125 ns and 4 us after | at most 10 mV | 2.30 mV | ss_cold_lowcap | extracted core |
+| tail_bias step when b4 is set, 125 ns and 4 us after | at most 10 mV | 2.34 mV | ss_cold_lowcap | extracted core |
 | Least tuning gain of code 31 between tunes 0.1 V apart, 0.3 to 1.5 V | at least 2 MHz/V | 4.18 MHz/V | ss_hot | extracted core |
 | Varactor C(V) climb back over the gate swing | at most 0.5 fF | 0.0002 fF | ff_cold | schematic |
-| Logic supply loop phase margin | at least 45 deg | 76.7 deg | ss_hot | schematic |
+| Logic supply loop phase margin | at least 45 deg | 62.0 deg | tt | schematic |
 | Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core (core configuration) |
 | Model frequency against the transistors at mid-tune, every code | at most 0.5% | 0.144% | ss_cold | model against extracted core |
 | Band search on the model, 128-cycle window, 2.402, 2.440 and 2.480 GHz | at most 1 code | 1 code | ss_cold | model |
@@ -61,7 +61,7 @@ You need the tools listed under Requirements. In a fresh clone, this builds what
 make
 ```
 
-It compiles the band search into the Icarus images under `build/logic/`, regenerates the scripted bands deck, draws the core into `build/layout/` and extracts it into `build/extracted/`, and then runs the top bench through `signoff sim` into `build/calibrate/`. The search takes about a quarter of an hour. Because `signoff sim` prints nothing until it ends, `make` reports every 30 s how far the transient has got in simulated time (for example `top/tt: search at 1.234 us of 3.1 us (40%)`), and it exits with the status of `signoff sim`. The other `make` commands that run benches also build what their benches read before they start them.
+It compiles the band search into the Icarus images under `build/logic/`, regenerates the scripted bands deck, draws the core into `build/layout/` and extracts it into `build/extracted/`, and then runs the top bench through `signoff sim` into `build/calibrate/`. The search takes a quarter to half an hour, depending on the host. Because `signoff sim` prints nothing until it ends, `make` reports every 30 s how far the transient has got in simulated time (for example `top/tt: search at 1.234 us of 3.1 us (40%)`), and it exits with the status of `signoff sim`. The other `make` commands that run benches also build what their benches read before they start them.
 
 This runs the unit tests and the sign-off of every configuration in `signoff/`, whose logic bench runs the logic's testbenches:
 

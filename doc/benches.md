@@ -28,23 +28,23 @@ The bands bench reads every frequency low from its 15 ps step cap, 0.12 to 0.17%
 
 | Bench | What it runs | Runs in CI | CPU minutes per run |
 |---|---|---|---|
-| bands | two tune passes (0.3 and 1.5 V) from the operating point, each stepping all 32 codes in Gray order, 15 ps step cap, divider's clock load | 5 corners and 8 mismatch samples at tt, which step at 20 ps | 1.9 to 2.1, 1.5 to 1.6 a sample |
-| startup | code 31 at vtune 0.3 V, enable after a settled bias, 10 ps step cap, divider's clock load | 4 corners | 0.6 to 0.7 |
-| stress | codes 0, 15, 16 and 31 at vtune 0.3 and 1.5 V, every terminal pair, whole IP, with the worst pair also split into steady oscillation, bank-code changes, and buffer and divider | ff_cold | 1.5 |
-| tail | tail Vds against a replica's Vdsat, codes 0, 15, 16 and 31, divider's clock load | ss_cold | 0.5 |
-| power | supply power of the whole IP on code 31 | tt | 0.4 |
-| buffer | loop gain of the buffer and of both logic supplies in AC, and self-bias after a supply ramp | 5 corners | 0.1 |
-| divider | buffer and divider driven at 2.9 GHz with 0.4 V on each side | 5 corners | 0.1 to 0.2 |
-| cv | varactor C(V) as biased, its fold over the gate swing, and the replica's current and headroom | 5 corners | 0.1 |
-| b4step | the search's first b4 step, tail_bias 125 ns and 4 us after it and the next window's frequency, one 4 us run with a 25 ps step cap, divider's clock load | 5 corners | 3.5 to 4.7 |
-| pnoise | code and tune search to 2.44 GHz, then the ISF estimate, divider's clock load | 4 corners | 2.4 to 3.3 |
-| first | divider at the top of the band, code 16 after a power-up, set when a search would set it (1.45 us), and from the operating point, then one run of two searches from the operating point with the divider and the logic up to their first decisions (0.66 us) | 5 corners | 5.9 to 7.4 |
-| top | whole IP with band_cal in d_cosim, whole search with the 8-cycle window (3.1 us) | tt | 12.6 |
-| core | the drawn core alone with the inductor, code 31, 80 ns after a strong kick (core configuration, Magic's extraction with every finger) | 4 corners and two planted faults | 0.5 |
-| model | a fit run (each bit alone at mid-tune, then code 31 at 13 tunes 0.1 V apart, each from its operating point) and a check run (every code at mid-tune in Gray order) side by side, 15 ps step cap, then the search on the model in Icarus | 4 corners and the MSB fault | 2.1 to 2.3, 1.6 to 1.9 in the fault |
+| bands | two tune passes (0.3 and 1.5 V) from the operating point, each stepping all 32 codes in Gray order, 15 ps step cap, divider's clock load | 5 corners and 8 mismatch samples at tt, which step at 20 ps | 4.2 to 5.8, 4.2 to 5.1 a sample |
+| startup | code 31 at vtune 0.3 V, enable after a settled bias, 10 ps step cap, divider's clock load | 4 corners | 1.7 to 2.0 |
+| stress | codes 0, 15, 16 and 31 at vtune 0.3 and 1.5 V, every terminal pair, whole IP, with the worst pair also split into steady oscillation, bank-code changes, and buffer and divider | ff_cold | 3.9 |
+| tail | tail Vds against a replica's Vdsat, codes 0, 15, 16 and 31, divider's clock load | ss_cold | 1.2 |
+| power | supply power of the whole IP on code 31 | tt | 1.0 |
+| buffer | loop gain of the buffer and of both logic supplies in AC, and self-bias after a supply ramp | 5 corners | 0.1 to 0.2 |
+| divider | buffer and divider driven at 2.9 GHz with 0.4 V on each side | 5 corners | 0.2 to 0.4 |
+| cv | varactor C(V) as biased, its fold over the gate swing, and the replica's current and headroom | 5 corners | 0.2 |
+| b4step | the search's first b4 step, tail_bias 125 ns and 4 us after it and the next window's frequency, one 4 us run with a 25 ps step cap, divider's clock load | 5 corners | 6.7 to 8.5 |
+| pnoise | code and tune search to 2.44 GHz, then the ISF estimate, divider's clock load | 5 corners | 6.9 to 10.5 |
+| first | divider at the top of the band, code 16 after a power-up, set when a search would set it (1.45 us), and from the operating point, then one run of two searches from the operating point with the divider and the logic up to their first decisions (0.66 us) | 5 corners | 13.8 to 16.6 |
+| top | whole IP with band_cal in d_cosim, whole search with the 8-cycle window (3.1 us) | tt | 27.5 |
+| core | the drawn core alone with the inductor, code 31, 80 ns after a strong kick (core configuration, Magic's extraction with every finger) | 4 corners and two planted faults | 1.1 |
+| model | a fit run (each bit alone at mid-tune, then code 31 at 13 tunes 0.1 V apart, each from its operating point) and a check run (every code at mid-tune in Gray order) side by side, 15 ps step cap, then the search on the model in Icarus | 4 corners and the MSB fault | 3.7 to 5.2 |
 | logic | the sequencer's and band search's testbenches in Icarus | once | 0.1 |
-| flow | the stock OpenROAD flow on vco_cal and timing at the slow and fast corners | once | 2.5 of wall time on two cores |
+| flow | the stock OpenROAD flow on vco_cal and timing at the slow and fast corners | once | 6.3 of wall time on two cores |
 
-Each figure is one run's time in the clean-clone `.ci/run` of commit eee8232, behind the results, from its run folders (first to last file written; every run is one ngspice at a time, 8 runs at once), except model, which prints the CPU time of its two runs side by side. That run took 23.5 minutes of wall time and 130.1 CPU-minutes on 8 cores, within 30 minutes and 150 CPU-minutes. By bench the sums were first 34, bands 22, b4step 21, top 13, pnoise 11, model 8.9 and its MSB fault 6.9, and the core configuration about 2 CPU-minutes. The whole IP's runs took 17.5 minutes, where top started 4.9 minutes in and ended at 17.5 minutes; its faults took 4.0 minutes, and the core configuration followed in about 1.5 minutes. Earlier runs of the same sign-off before the varactor change, commits c878c35 to 61eb7b7, took 138.0 to 158.2 CPU-minutes with the same decks, the spread coming from the host's load, so a run on a slow host can still come near 150. On two cores signoff runs two simulations at a time, so the same run needs at least 65 minutes there.
+Each figure is one run's time in the clean-clone `.ci/run` of commit b6966af, behind the results, from its run folders (first to last file written; every run is one ngspice at a time, 8 runs at once), except model, which prints the CPU time of its two runs side by side. That run took 54.9 minutes of wall time and 311.8 CPU-minutes on 8 cores, against the budget of 30 minutes and 150 CPU-minutes. By bench the sums were first 77, bands 61, pnoise 42, b4step 39, top 27.5 and model 12 CPU-minutes. The host of that run is slower than the one behind the earlier figures: a clean-clone `.ci/run` of c6d85b6, the commit before the logic supplies were regulated, the fifth phase-noise corner was added and the benches moved to KLU, took 306.0 CPU-minutes on the same host, run just after it (289.8 for the whole IP's configuration, whose lock check stopped `make check` before the core configuration, and 16.2 for the core configuration run on its own, 53.5 and 4.5 minutes of wall time), where the same decks had taken 25.3 and 138.2 on the earlier host and 36.3 and 194.9 on a third host of the review of this change. Between the two runs on this host single runs of the same deck differed by up to 20% (the pnoise bench's own CPU figure at matching corners), so a difference of a few percent between whole runs is within the host's spread. Side-by-side runs are the measure of a change here: KLU ran the transient benches 5 to 15% faster (see Solver), and the regulated logic supply ran level with the old one (250 ns of the startup deck at tt, 74.0 against 75.6 s of CPU). The run of b6966af therefore took 5.8 CPU-minutes (1.9%) more than that of c6d85b6 while it added a fifth phase-noise run of about 8 CPU-minutes. On two cores signoff runs two simulations at a time, so on a host like this one a run would need about 160 minutes, over CI's 120. The pending list keeps the budget open.
 
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings, and `doc/crossings.md` records what it gave.

@@ -14,11 +14,11 @@ The analog IP is the subcircuit `vco` in `ip/vco.spice`. The power-up sequencer 
 | vss | supply | 0 V | |
 | iref | input | 100 uA | The IP sinks the current into a diode-connected nfet_01v8, so feed it from a current source referred to vdd. |
 | en | input | CMOS, vdd or vss | Asserted high. While en is low the tail is off and the bias filter is held on the reference. For about 1 us after en rises the tail gates are fed straight from the reference. |
-| vmid | input | 0.9 V | Bank switch bias, the varactor replica's reference and, halved, the varactor body. The IP draws 1.5 to 3.7 uA from it at DC (cv bench, five corners, in the clean-clone CI run of eee8232, schematic), and the benches drive it through 1 kOhm. |
-| vtune | input | 0.3 to 1.5 V | Fine tuning. Frequency rises with vtune over the whole range at every corner, by 4.18 to 56.98 MHz/V on code 31 between tunes 0.1 V apart (model bench in the clean-clone CI run of eee8232, extracted core, see the tuning gain plot). It draws no DC current apart from junction leakage, which reaches about 1 nA a varactor at 85 C with vtune at 0.3 V, where the junctions see 0.15 V forward (operating point of one varactor device, tt models at 85 C, schematic). It must sit at 0.9 V while the band search runs. |
+| vmid | input | 0.9 V | Bank switch bias, the varactor replica's reference and, halved, the varactor body. The IP draws 1.5 to 3.7 uA from it at DC (cv bench, five corners, in the clean-clone CI run of b6966af, schematic), and the benches drive it through 1 kOhm. |
+| vtune | input | 0.3 to 1.5 V | Fine tuning. Frequency rises with vtune over the whole range at every corner, by 4.18 to 56.88 MHz/V on code 31 between tunes 0.1 V apart (model bench in the clean-clone CI run of b6966af, extracted core, see the tuning gain plot). It draws no DC current apart from junction leakage, which reaches about 1 nA a varactor at 85 C with vtune at 0.3 V, where the junctions see 0.15 V forward (operating point of one varactor device, tt models at 85 C, schematic). It must sit at 0.9 V while the band search runs. |
 | b0 to b4 | input | CMOS, vdd or vss | Band code, b4 the most significant bit. Code 0 gives the highest frequency and code 31 the lowest. |
 | outp, outn | output | about 1 V differential peak | Tank nodes, already loaded by the buffer. Any load you add joins the tank capacitance and moves the band down. |
-| div16 | output | CMOS, vss to the divider's logic supply | The VCO divided by 16 (137 to 165 MHz over the band at tt). The divider runs from its own supply, which the IP holds at 1.52 to 1.65 V over the corners (1.58 V at tt) and which follows vdd with slow, cold devices at 1.62 V (buffer bench in the clean-clone CI run of eee8232, schematic). The benches load it with one sky130_fd_sc_hd__inv_1 on vdd. |
+| div16 | output | CMOS, vss to the divider's logic supply | The VCO divided by 16 (137 to 165 MHz over the band at tt). The divider runs from its own logic supply, regulated to 1.625 V from vmid, which read 1.60 to 1.63 V over the five corners 400 ns after a 100 ns supply ramp (buffer bench in the clean-clone CI run of b6966af, schematic) and 1.62 to 1.63 V at every process corner at 1.98 V (`make crossings`). At 1.62 V its pass device is in dropout and the supply sits 10 to 20 mV below vdd. The benches load it with one sky130_fd_sc_hd__inv_1 on vdd. |
 
 ## Calibration logic
 
@@ -82,25 +82,25 @@ The search times are the reference cycles from start to done in the band search 
 
 ## Performance
 
-The figures below come from `signoff run` in the clean-clone CI run of commit eee8232, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, its couplings under 0.1 fF moved to ground at both ends, with the varactor, bias, logic supplies, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+The figures below come from `signoff run` in the clean-clone CI run of commit b6966af, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, its couplings under 0.1 fF moved to ground at both ends, with the varactor, bias, logic supplies, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | Worst figure | At | Netlist | Run |
 |---|---|---|---|---|---|
-| Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -114.4 dBc/Hz | ss_cold | extracted core | CI run |
+| Phase noise at 1 MHz from 2.44 GHz (ISF estimate) | at most -112 dBc/Hz | -113.7 dBc/Hz | ss_cold_lowcap | extracted core | CI run |
 | Phase noise at tt (stretch) | at most -118 dBc/Hz | -115.8 dBc/Hz, missed | tt | extracted core | CI run |
-| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2909 GHz | ss_cold_lowcap | extracted core | CI run |
+| Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2908 GHz | ss_cold_lowcap | extracted core | CI run |
 | Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5740 GHz | ss_hot | extracted core | CI run |
-| Least overlap of adjacent bands | at least 0 MHz | 21.74 MHz | ss_hot | extracted core | CI run |
-| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 2.151 | tt, sample 6 | extracted core with mismatch | CI run |
+| Least overlap of adjacent bands | at least 0 MHz | 21.69 MHz | ss_hot | extracted core | CI run |
+| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 2.153 | tt, sample 7 | extracted core with mismatch | CI run |
 | Differential peak amplitude, code 31 | at least 0.8 V | 0.901 V | ss_hot | extracted core | CI run |
-| Start-up to 90% of final amplitude | at most 200 ns | 69.7 ns | ss_hot | extracted core | CI run |
+| Start-up to 90% of final amplitude | at most 200 ns | 69.8 ns | ss_hot | extracted core | CI run |
 | Largest voltage across any device's terminals | at most 1.98 V | 2.12 V, missed | ff_cold | extracted core | CI run |
 | Tail saturation margin over the cycle | at least 0 V | 0.098 V | ss_cold | extracted core | CI run |
-| Supply power of the whole IP | at most 18 mW | 7.16 mW | tt | extracted core | CI run |
+| Supply power of the whole IP | at most 18 mW | 7.22 mW | tt | extracted core | CI run |
 | First search decision, VCO 100 MHz above and below target | correct | correct | every corner | extracted core | CI run |
 | Whole search on transistors, 8-cycle window | at most 80 MHz | 31.0 MHz | tt | extracted core | CI run |
 | Buffer phase margin | at least 45 deg | 57.2 deg | ss_cold_lowcap | schematic | CI run |
-| Buffer self-bias settling after its supply | at most 200 ns | 1.9 ns | ss_cold_lowcap | schematic | CI run |
+| Buffer self-bias settling after its supply | at most 200 ns | 11.5 ns | ss_cold | schematic | CI run |
 | div16 a sixteenth at the top of the band (project's own) | exact | exact | every corner | extracted core | CI run |
 | div16 a sixteenth at 2.9 GHz, 0.4 V a side (project's own) | exact | exact | every corner | schematic | CI run |
 | First count window after power-up against the settled code (project's own) | at most 2 MHz | 0.47 MHz | ss_cold_lowcap | extracted core | CI run |
@@ -108,10 +108,10 @@ The figures below come from `signoff run` in the clean-clone CI run of commit ee
 | Varactor replica current (project's own) | 24.8 to 30.3 uA | 25.30 uA | ss_cold | schematic | CI run |
 | Replica source headroom over its Vdsat (project's own) | at least 0 V | 0.027 V | ss_cold | schematic | CI run |
 | vdd minus vgb (project's own) | at least 0.2 V | 0.086 V, missed | ss_cold | schematic | CI run |
-| tail_bias step when b4 is set (project's own) | at most 10 mV | 2.30 mV | ss_cold_lowcap | extracted core | CI run |
+| tail_bias step when b4 is set (project's own) | at most 10 mV | 2.34 mV | ss_cold_lowcap | extracted core | CI run |
 | Least tuning gain of code 31 between tunes 0.1 V apart, 0.3 to 1.5 V (project's own) | at least 2 MHz/V | 4.18 MHz/V | ss_hot | extracted core | CI run |
 | Varactor C(V) climb back over the gate swing (project's own) | at most 0.5 fF | 0.0002 fF | ff_cold | schematic | CI run |
-| Logic supply loop phase margin (project's own) | at least 45 deg | 76.7 deg | ss_hot | schematic | CI run |
+| Logic supply loop phase margin (project's own) | at least 45 deg | 62.0 deg | tt | schematic | CI run |
 | Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core | CI run, core configuration |
 | Model search, worst code error at 2.402, 2.440 and 2.480 GHz | at most 1 code | 1 code | ss_cold | model | CI run |
 | Model frequency against the transistors, every code | at most 0.5% | 0.144% | ss_cold | model against extracted core | CI run |
@@ -127,13 +127,13 @@ The bands bench steps its transient at up to 15 ps, which reads every frequency 
 
 These items are not met or not built yet. Each is listed in the project's pending list with its best figure.
 
-- Device stress. At ff_cold some devices see up to 2.12 V against the specification's 1.98 V limit (stress bench in the clean-clone CI run of eee8232, extracted core). In steady oscillation the tank devices stay within 1.975 V, and the buffer and divider, on their own logic supplies, within 1.947 V. The excess comes from bank-code changes: a select inverter inside the core overshoots the supply when its bit rises through the bit driver's resistance, and a bank bias line dips below vss. This is the sixth attempt at this row, so expect the worst stress at 1.98 V and cold while the band code changes.
-- Varactor bias headroom. At the slow, cold corners vgb sits 0.086 V below the 1.62 V supply, short of the 0.2 V that the project asks for (cv bench in the clean-clone CI run of eee8232, schematic). The replica's current source still keeps 27 mV over its Vdsat. The varactor body at 0.45 V costs about 80 mV of that room, and buys a tuning gain that keeps its sign over the whole tune range.
+- Device stress. At ff_cold some devices see up to 2.12 V against the specification's 1.98 V limit (stress bench in the clean-clone CI run of b6966af, extracted core), and at 1.98 V up to 2.18 V at fs and cold (`make crossings`, see `doc/crossings.md`). In steady oscillation the tank devices stay within 1.98 V, and the buffer and divider, on their regulated logic supplies, within 1.881 V. The excess comes from bank-code changes: a select inverter inside the core overshoots the supply when its bit rises through the bit driver's resistance, and a bank bias line dips below vss. A rework of the bank select that re-drives each bit from a lower supply brought the figure to 1.986 V in two attempts that were not landed, because they made every whole-circuit simulation about 1.8 times as long. Expect the worst stress at 1.98 V while the band code changes.
+- Varactor bias headroom. At the slow, cold corners vgb sits 0.086 V below the 1.62 V supply, short of the 0.2 V that the project asks for (cv bench in the clean-clone CI run of b6966af, schematic). The replica's current source still keeps 27 mV over its Vdsat. vgb is vmid plus the varactor's C(V) inflection voltage, and no nfet_01v8 varactor gate length lowers that inflection enough to give 0.2 V (three attempts in the failure notes), so this figure is the varactor's own.
 - Phase noise stretch. The estimate at tt is -115.8 dBc/Hz against the stretch goal of -118 dBc/Hz (pnoise bench in the same CI run). The tail mirror device is the largest single source (see the noise plot).
 
 ## Plots
 
-The plots come from `make datasheet-plots` in a clean clone of commit eee8232, which runs the benches below into `build/plots/` and redraws every plot.
+The plots come from `make datasheet-plots` in a clean clone of commit eee8232, which runs the benches below into `build/plots/` and redraws every plot. They were not redrawn after the logic supplies were regulated from vmid and the transient benches moved to the KLU solver, so their figures are those of eee8232 and can differ slightly from the table above.
 
 ![Band map at tt](bands_tt.png)
 
