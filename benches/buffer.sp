@@ -45,10 +45,9 @@ set num_threads=1
 * Start-up from the supply ramp
 * Timed from the buffer's own supply, which settles near 1.62 V
 tran 50p 400n uic
-meas tran vfinal find v(buffer_supply) at=400n
 meas tran buffer_supply_v find v(buffer_supply) at=400n
 meas tran divider_supply_v find v(divider_supply) at=400n
-let level = 0.9 * vfinal
+let level = 0.9 * buffer_supply_v
 meas tran t90 when v(buffer_supply)=$&level rise=1
 meas tran bias find v(xbuf.gp) at=400n
 let error = abs(v(xbuf.gp) - bias) / bias
