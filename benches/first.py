@@ -18,7 +18,7 @@ from wholeip import (PAIR_IMAGE, REFERENCE_PERIOD, environment, fixed_code, logi
 WINDOW_CYCLES = 8
 OFFSET = 100e6
 # A search after a power-up starts 400 ns after enable; the start window
-# closes 0.8 to 1.2 us after enable over the corners.
+# closes 0.55 to 1.11 us after enable over the corners.
 SEARCH_START = 400e-9
 SETTLED_FROM = 1.3e-6
 # The search's first count is read from this long after its start, over

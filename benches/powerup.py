@@ -6,7 +6,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from gasket.raw import RawError  # noqa: E402
 from gasket.spice import SimulationError  # noqa: E402
 from wholeip import REFERENCE_PERIOD, environment, fixed_code, preamble, simulate  # noqa: E402
 
@@ -129,6 +128,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, RawError) as error:
+    except SimulationError as error:
         print(f"powerup: {error}", file=sys.stderr)
         sys.exit(1)

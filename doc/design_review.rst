@@ -220,3 +220,7 @@ The IP stood at two open rows, ``stress`` and ``replica_supply_headroom``, after
      - vdd minus vgb is set by the varactor's inflection, not by the bias circuit, so meeting 0.2 V at ss_cold needs an inflection about 114 mV lower.
      - The third attempt looked for the nfet_01v8 geometry of lowest inflection at ss_cold. The inflection falls with gate length and levels off near 0.56 V, which would leave at most about 0.16 V. The best candidate that held every other row (0.75 um gates, 0.104 V) was not kept, because its channel resistance costs Q that the kit's quasi-static model hides. The row stays pending with this analysis.
      - ``cv`` bench at the five corners (rows ``replica_supply_headroom``, ``cv_inflection``, ``replica_current`` and ``replica_source_headroom``) and the model bench's ``tune_gain`` in CI. The candidates' runs are in the failure notes.
+   * - R6
+     - After a short en low or a fast supply ramp, the start window stayed shut and the tail recharged through the 500 kOhm filter.
+     - Timers emptied when en falls, break-before-make enable, filter joined to the reference.
+     - ``restart`` and ``powerup`` benches

@@ -15,25 +15,39 @@ Xrfilt iref filtered vss sky130_fd_pr__res_high_po w=0.35 l=550
 Xcfilt vss filtered vss vss sky130_fd_pr__nfet_01v8 w=1000 l=5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
 
 * Enable
+* dis turns the tail off and ties the filter node to the reference. It rises
+* only once en, late and en_late are all low, so that the pass gates and the
+* start switch have opened first, and en_late, which closes the start switch,
+* rises only once dis has fallen again.
 Xen_inv_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xen_inv_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xtail_off tail_bias en_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* A second inverter, so that the filter bypass opens before the start switch
-* closes. Any overlap lets the discharged tail gates pull the filter node down.
-Xen_buf_n en_late en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xen_buf_p en_late en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdis_n1 dis en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdis_n2 dis late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdis_n3 dis en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdis_p1 dis_p1 en_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xdis_p2 dis_p2 late dis_p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xdis_p3 dis en dis_p2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xen_late_n1 en_late en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen_late_n2 en_late dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen_late_p1 en_late_p dis vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen_late_p2 en_late en_n en_late_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xtail_off tail_bias dis vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Filter bypass while disabled
 * Keeps the filter node on the reference while en is low, so that it has
 * settled by enable even shortly after power-up. lvt because the switch passes
 * 0.85 V from a 1.62 V gate at ss_cold.
-Xbypass iref en_n filtered vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xbypass iref dis filtered vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Start window
-* late rises about 1 us after en. 820 kOhm and a 2 pF pfet gate reach the
-* inverter threshold in 0.8 to 1.2 us over the corners.
+* late rises 0.55 to 1.1 us after en over the corners, when 820 kOhm into a
+* 1.3 pF MIM reaches the inverter threshold. The MIM has no plate on vdd, so
+* a fast supply ramp does not lift the timer, and en_n empties it within a
+* few nanoseconds of en falling, so that every rise of en opens a whole
+* window.
 Xdly_r en en_slow vss sky130_fd_pr__res_high_po w=0.35 l=900
-Xdly_c vdd en_slow vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+Xdly_c en_slow vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+Xdly_clear en_slow en_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdly_inv1_n late_n en_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdly_inv1_p late_n en_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdly_inv2_n late late_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -43,10 +57,24 @@ Xdly_inv2_p late late_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * The tail gates sit at vss while disabled. Switched straight onto the filter
 * node they would take 60 mV off it, which the filter resistor restores only
 * over tens of microseconds while the frequency drifts about 1 MHz per mV.
-* The reference charges them alone in about 50 ns instead, and the filter
-* node holds its settled voltage until late rises.
+* The reference charges them alone in about 50 ns instead.
 Xstart_en start en_late iref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 Xstart_late tail_bias late_n start vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* Filter joined to the reference for the rest of the window
+* From 0.12 to 0.25 us after en until late, the filter node sits on the
+* reference with the tail gates. A power-up shortly before en leaves the
+* filter node short of the reference, and the join settles it there before
+* late hands the tail gates over to it. A settled filter node does not move.
+Xjoin_r en en_mid vss sky130_fd_pr__res_high_po w=0.35 l=495
+Xjoin_c en_mid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xjoin_clear en_mid en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xjoin_inv1_n mid_n en_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xjoin_inv1_p mid_n en_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xjoin_inv2_n mid mid_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xjoin_inv2_p mid mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xjoin_mid join mid iref vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xjoin_late filtered late_n join vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Filter to tail gates after the start window
 * The pass gate sits after the filter, so its thermal noise reaches the tail

@@ -27,9 +27,10 @@ module vco_model (
     // delay the startup bench's t90 at ss_hot and the enable offset gives the
     // first bench's settle_error at ff_cold (1.50 MHz) 600 ns after enable,
     // all three from the clean-clone CI run of commit 9cba182. No run gives
-    // the decay after enable, and 300 ns is chosen to end it well inside the
-    // 1 us start window of the bias. The code offset is the b4step bench's
-    // window error at tt (schematic core), held by the 25 us tail filter.
+    // the decay after enable, and 300 ns is chosen to end it inside the
+    // start window of the bias, which closes 0.55 to 1.11 us after enable.
+    // The code offset is the b4step bench's window error at tt (schematic
+    // core), held by the 25 us tail filter.
     // The first bench has since read settle_error within one power-up run,
     // at most 0.41 MHz (ss_cold) in the clean-clone CI run of b06b4f2; 1.50 MHz
     // had compared a search run with the divider against that run. The

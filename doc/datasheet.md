@@ -13,7 +13,7 @@ The analog IP is the subcircuit `vco` in `ip/vco.spice`. The power-up sequencer 
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | supply | 0 V | |
 | iref | input | 100 uA | The IP sinks the current into a diode-connected nfet_01v8, so feed it from a current source referred to vdd. |
-| en | input | CMOS, vdd or vss | Asserted high. While en is low the tail is off and the bias filter is held on the reference. For about 1 us after en rises the tail gates are fed straight from the reference. |
+| en | input | CMOS, vdd or vss | Asserted high. Within a few nanoseconds of en falling the tail gates are released from the bias filter and pulled to vss, and the filter node is held on the reference. Every rise of en, however short the low time before it, opens a start window that closes 0.55 to 1.11 us later over the corners. In the window the tail gates are fed straight from the reference, the filter node joins them from 0.12 to 0.25 us on, and the varactor bias and body are driven from low-impedance paths, so that each sits at its settled value when the window closes. en can rise at any time once the supplies are up, and a 3 ns low pulse restarts the bias like a long one (scratch run of the restart deck at ss_cold, extracted core). With en held high through a 100 ns supply ramp the tank starts with the supplies, stops for about 0.2 us when the filter node joins the reference, and is back at full amplitude about 0.6 us after the ramp (scratch runs of the power-up deck at tt and ff_cold, extracted core), so raise en after the ramp, as vco_cal does. |
 | vmid | input | 0.9 V | Bank switch bias, the varactor replica's reference and, halved, the varactor body. The IP draws 1.5 to 3.7 uA from it at DC (cv bench, five corners, in the clean-clone CI run of b6966af, schematic), and the benches drive it through 1 kOhm. |
 | vtune | input | 0.3 to 1.5 V | Fine tuning. Frequency rises with vtune over the whole range at every corner, by 4.18 to 56.88 MHz/V on code 31 between tunes 0.1 V apart (model bench in the clean-clone CI run of b6966af, extracted core, see the tuning gain plot). It draws no DC current apart from junction leakage, which reaches about 1 nA a varactor at 85 C with vtune at 0.3 V, where the junctions see 0.15 V forward (operating point of one varactor device, tt models at 85 C, schematic). It must sit at 0.9 V while the band search runs. |
 | b0 to b4 | input | CMOS, vdd or vss | Band code, b4 the most significant bit. Code 0 gives the highest frequency and code 31 the lowest. |
@@ -129,6 +129,7 @@ These items are not met or not built yet. Each is listed in the project's pendin
 
 - Device stress. At ff_cold some devices see up to 2.12 V against the specification's 1.98 V limit (stress bench in the clean-clone CI run of b6966af, extracted core), and at 1.98 V up to 2.18 V at fs and cold (`make crossings`, see `doc/crossings.md`). In steady oscillation the tank devices stay within 1.98 V, and the buffer and divider, on their regulated logic supplies, within 1.881 V. The excess comes from bank-code changes: a select inverter inside the core overshoots the supply when its bit rises through the bit driver's resistance, and a bank bias line dips below vss. A rework of the bank select that re-drives each bit from a lower supply brought the figure to 1.986 V in two attempts that were not landed, because they made every whole-circuit simulation about 1.8 times as long. Expect the worst stress at 1.98 V while the band code changes.
 - Varactor bias headroom. At the slow, cold corners vgb sits 0.086 V below the 1.62 V supply, short of the 0.2 V that the project asks for (cv bench in the clean-clone CI run of b6966af, schematic). The replica's current source still keeps 27 mV over its Vdsat. vgb is vmid plus the varactor's C(V) inflection voltage, and no nfet_01v8 varactor gate length lowers that inflection enough to give 0.2 V (three attempts in the failure notes), so this figure is the varactor's own.
+- Frequency after a fast power-up. After a 100 ns supply ramp with en raised 200 ns later, the varactor gate bias is still charging when the start window closes at ff_cold. Over vco_cal's first count window code 16 then reads 3.2 MHz above its value 6 us after the ramp and falls about 2 MHz per us, against 0.6 MHz at tt (scratch runs of the power-up deck to 6 us, extracted core). The amplitude and the tail bias are settled by then (powerup bench). The pending list keeps this open.
 - Phase noise stretch. The estimate at tt is -115.8 dBc/Hz against the stretch goal of -118 dBc/Hz (pnoise bench in the same CI run). The tail mirror device is the largest single source (see the noise plot).
 
 ## Plots

@@ -213,3 +213,26 @@ The search decks (divider and logic in d_cosim) ran 300 ns in 78 s with a 15 ps 
 ## The b4step bench's 4 us reading followed the Newton tolerance
 
 Against a 10 ps step cap the b4step bench read 5.70 mV at ss_hot 4 us after the b4 step, where its 20 ps run read 0.80 mV, and at ss_cold_lowcap the change of tail_bias 4 us after the step ranged from -0.85 to +4.47 mV over caps of 5, 10, 20 and 25 ps. With reltol=1e-4 every cap read within 1 mV (-0.96 to +0.02 mV at ss_cold_lowcap, +0.92 to +0.94 mV at ss_hot), at 2.5 to 3 times the CPU time (plain runs of the deck, extracted core), so the likely cause is the error that the default Newton tolerance (reltol 1e-3) leaves at each time step, integrated by the 25 us filter on tail_bias over some 160,000 steps. The bench keeps the default tolerance with a 25 ps cap, whose figure errs by at most +2.1 mV against the tighter runs, under a third of the row's margin (3.0 mV). Whether the other long runs (the first bench's power-up run, top) carry such a drift was not run.
+
+## The VCO stayed off after a short en low or a fast power-up
+
+The bias block's start window was timed by 820 kOhm into a pfet gate capacitor with its other plate on vdd, and nothing emptied it when en fell. After en had been low for 150 ns following settled oscillation, late was still high, so the pass gates joined the 40 pF filter node to the tail gates while the tail-off switch pulled both to vss, and the bypass pulled the reference down with them. When en rose the start path stayed shut, and the tail recharged through the 500 kOhm filter resistor, a time constant near 24 us. The restart bench read 5.0e-10 (ss_cold) and 7.9e-10 (ss_hot) of the amplitude before en fell, 200 ns after en rose, with tail_bias 0.80 and 0.73 V low. A fast supply ramp lifted the timer with vdd through the capacitor, so late was already high when en rose 200 ns after a 100 ns ramp: the powerup bench read 2.2e-10 (tt) and 2.5e-10 (ff_cold) of the steady amplitude as vco_cal's first count window opened, with tail_bias 605 and 585 mV below the reference (`signoff sim` of both benches on the landed bias block, extracted core).
+
+A trial recorded with the report of the fault, and not rerun here, only emptied the timer through an nfet on en_n. It restarted after a short low pulse, but after a fast ramp the filter node was still about 30 mV short of the reference when en rose, and when late handed the tail gates over to it about 1 us later, tail_bias fell 25 mV. The filter node then recovered only through its 500 kOhm.
+
+The fix, in the bias block:
+
+- Both timers now charge MIM capacitors to vss, so the supply ramp does not lift them, and en_n empties each through its own nfet within a few nanoseconds of en falling.
+- The tail-off switch and the filter bypass are driven by dis, a NOR of en, late and en_late, so they close only after the pass gates and the start switch have opened, and the start switch's gate en_late is a NOR of en_n and dis, so it closes only after they have opened again.
+- A second timer, about 0.2 us after en, joins the filter node to the reference and the tail gates through two series switches until late. A filter node left short by a fast power-up settles there before late hands the tail gates over, and a settled one does not move.
+
+With the fix the restart bench read t90 of 62.0 ns (ss_cold) and 70.7 ns (ss_hot), and the powerup bench an amplitude ratio of 0.995 (tt) and 0.996 (ff_cold), 0.05 and 0.39 MHz of frequency change after the window and tail_bias 0.24 and 0.47 mV from the reference (`signoff sim` of both benches, extracted core). A first sizing of the timers (2 pF and 0.74 pF) closed the window 1.17 us after en at tt, later than the 1 us that the benches assume. The capacitors are now 1.3 and 0.53 pF, and the window closes 0.55 to 1.11 us after en over the five corners, against 0.65 to 1.11 us before (the bias block alone, scratch runs at each corner).
+
+## Varactor bias still charging at the first count window after a fast power-up
+
+With en raised 200 ns after a 100 ns supply ramp, the varactor gate bias vgb has not reached its settled value when the start window closes at ff_cold, 0.55 us after en, and it then settles through the 100 kOhm replica filter. At vco_cal's first count window code 16 read 2.4651 GHz at ff_cold, 3.2 MHz above its 2.4619 GHz 6 us after the ramp, and was still falling about 2 MHz per us, against 0.6 MHz at tt (scratch runs of the power-up deck to 6 us, 20 ps step, extracted core). The ramp also lifts the varactor body about 0.3 V through the wells' junctions, which its 250 kOhm divider returns in about 1 us.
+
+- Attempt 1 switched a 40 kOhm divider in parallel with the body divider while late was low. The body stayed within 45 mV of 0.45 V, but the frequency at the window moved by under 0.5 MHz, so the body is not the cause.
+- Attempt 2 doubled the replica's current source until the filter node joins the reference. vgb charged more slowly, because the mirror's gate node, already about 16 pF of pfet gate charged by the 28 uA sink after the ramp, gained another 8 pF, and the mirror took longer to start.
+
+Neither was kept. The powerup bench's settle_error row compares the window with the 300 periods after it, and the pending list keeps the frequency against its settled value open with this figure. The cause is the time that the replica mirror and its 28 uA take to charge vgb after the supplies rise.
