@@ -25,8 +25,11 @@ SETTLED_FROM = 1.3e-6
 # this many periods, in the search runs and in the power-up run alike
 COUNT_DELAY = 200e-9
 COUNT_PERIODS = 500
-# The decision run starts from the enabled operating point
-DECISION_START = 60e-9
+# The decision run starts from the enabled operating point, where the strong
+# kick brings the tank near full amplitude within 20 ns. Both first decisions
+# fall on the reference edge 566 ns after start, so the run ends 14 ns later.
+DECISION_START = 30e-9
+DECISION_STOP = 580e-9
 RESET_RELEASE = 20e-9
 # band_cal holds code 0 until start and sets code 16 on the third reference
 # edge after start rises (468.75 ns); in a search run after a power-up at
@@ -134,7 +137,7 @@ def first_decisions(env, above_target, below_target, image):
     # is small against the 100 MHz offset of the targets.
     control = [
         "save outp outn b4 b3 done cal_error watch_band4 watch_band3 watch_done watch_error",
-        f"tran 10p {start + 600e-9:.4g} 0 10p",
+        f"tran 10p {start + DECISION_STOP:.4g} 0 10p",
         "let vd = v(outp) - v(outn)",
         f"meas tran count_periods trig vd val=0 rise=1 td={start + COUNT_DELAY:.4g}"
         f" targ vd val=0 rise={COUNT_PERIODS + 1} td={start + COUNT_DELAY:.4g}",

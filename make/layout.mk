@@ -29,6 +29,6 @@ layout-png: layout
 # whole-circuit bench, and the couplings under 0.1 fF lumped to ground,
 # because their count adds about a third to it
 extracted: layout
-	$(SIGNOFF) extract signoff/vco_core.toml vco_core
+	$(SIGNOFF) extract make/extract_core.toml vco_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core.fingers.spice
 	$(PYTHON) scripts/lump_couplings.py build/extracted/vco_core.fingers.spice build/extracted/vco_core.merged.spice
