@@ -13,12 +13,12 @@ The analog IP is the subcircuit `vco` in `ip/vco.spice`. The power-up sequencer 
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | supply | 0 V | |
 | iref | input | 100 uA | The IP sinks the current into a diode-connected nfet_01v8, so feed it from a current source referred to vdd. |
-| en | input | CMOS, vdd or vss | Asserted high. Within a few nanoseconds of en falling the tail gates are released from the bias filter and pulled to vss, and the filter node is held on the reference. Every rise of en, however short the low time before it, opens a start window that closes 0.55 to 1.11 us later over the corners. In the window the tail gates are fed straight from the reference, the filter node joins them from 0.12 to 0.25 us on, and the varactor bias and body are driven from low-impedance paths, so that each sits at its settled value when the window closes. en can rise at any time once the supplies are up, and a 3 ns low pulse restarts the bias like a long one (scratch run of the restart deck at ss_cold, extracted core). With en held high through a 100 ns supply ramp the tank starts with the supplies, stops for about 0.2 us when the filter node joins the reference, and is back at full amplitude about 0.6 us after the ramp (scratch runs of the power-up deck at tt and ff_cold, extracted core), so raise en after the ramp, as vco_cal does. |
-| vmid | input | 0.9 V | Bank switch bias, the varactor replica's reference and, halved, the varactor body. The IP draws 1.5 to 3.7 uA from it at DC (cv bench, five corners, in the clean-clone CI run of b6966af, schematic), and the benches drive it through 1 kOhm. |
-| vtune | input | 0.3 to 1.5 V | Fine tuning. Frequency rises with vtune over the whole range at every corner, by 4.18 to 56.88 MHz/V on code 31 between tunes 0.1 V apart (model bench in the clean-clone CI run of b6966af, extracted core, see the tuning gain plot). It draws no DC current apart from junction leakage, which reaches about 1 nA a varactor at 85 C with vtune at 0.3 V, where the junctions see 0.15 V forward (operating point of one varactor device, tt models at 85 C, schematic). It must sit at 0.9 V while the band search runs. |
+| en | input | CMOS, vdd or vss | Asserted high. Within a few nanoseconds of en falling the tail gates are released from the bias filter and pulled to vss, and the filter node is held on the reference. Every rise of en opens a start window that closes 0.55 to 1.11 us later over the corners. In the window the tail gates are fed straight from the reference, and from 0.12 to 0.25 us on the filter node joins them, so that it sits on the reference when the window closes. The varactor gate bias bypasses its filter while en is low and through the window. en can rise at any time once the supplies are up, and a 3 ns low pulse restarts the bias like a long one (scratch run of the restart deck at ss_cold, extracted core). With en held high through a 100 ns supply ramp the tank starts with the supplies, stops for about 0.2 us when the filter node joins the reference, and is back at full amplitude about 0.6 us after the ramp (scratch runs of the power-up deck at tt and ff_cold, extracted core), so raise en after the ramp, as vco_cal does. |
+| vmid | input | 0.9 V | Bank switch bias, the varactor replica's reference and, halved, the varactor body. The IP draws 1.5 to 3.7 uA from it at DC (cv bench, five corners, in the clean-clone CI run of ba8ce07, schematic), and the benches drive it through 1 kOhm. |
+| vtune | input | 0.3 to 1.5 V | Fine tuning. Frequency rises with vtune over the whole range at every corner, by 4.14 to 56.93 MHz/V on code 31 between tunes 0.1 V apart (model bench in the clean-clone CI run of ba8ce07, extracted core, see the tuning gain plot). It draws no DC current apart from junction leakage, which reaches about 1 nA a varactor at 85 C with vtune at 0.3 V, where the junctions see 0.15 V forward (operating point of one varactor device, tt models at 85 C, schematic). It must sit at 0.9 V while the band search runs. |
 | b0 to b4 | input | CMOS, vdd or vss | Band code, b4 the most significant bit. Code 0 gives the highest frequency and code 31 the lowest. |
 | outp, outn | output | about 1 V differential peak | Tank nodes, already loaded by the buffer. Any load you add joins the tank capacitance and moves the band down. |
-| div16 | output | CMOS, vss to the divider's logic supply | The VCO divided by 16 (137 to 165 MHz over the band at tt). The divider runs from its own logic supply, regulated to 1.625 V from vmid, which read 1.60 to 1.63 V over the five corners 400 ns after a 100 ns supply ramp (buffer bench in the clean-clone CI run of b6966af, schematic) and 1.62 to 1.63 V at every process corner at 1.98 V (`make crossings`). At 1.62 V its pass device is in dropout and the supply sits 10 to 20 mV below vdd. The benches load it with one sky130_fd_sc_hd__inv_1 on vdd. |
+| div16 | output | CMOS, vss to the divider's logic supply | The VCO divided by 16 (137 to 165 MHz over the band at tt). The divider runs from its own logic supply, regulated to 1.625 V from vmid, which read 1.60 to 1.63 V over the five corners 400 ns after a 100 ns supply ramp (buffer bench in the clean-clone CI run of ba8ce07, schematic) and 1.62 to 1.63 V at every process corner at 1.98 V (`make crossings`). At 1.62 V its pass device is in dropout and the supply sits 10 to 20 mV below vdd. The benches load it with one sky130_fd_sc_hd__inv_1 on vdd. |
 
 ## Calibration logic
 
@@ -82,7 +82,7 @@ The search times are the reference cycles from start to done in the band search 
 
 ## Performance
 
-The figures below come from `signoff run` in the clean-clone CI run of commit b6966af, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, its couplings under 0.1 fF moved to ground at both ends, with the varactor, bias, logic supplies, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
+The figures below come from `signoff run` in the clean-clone CI run of commit ba8ce07, except where noted. Each is the worst over the corners it is judged at. "Extracted core" means the drawn core's extracted netlist with capacitance only, its couplings under 0.1 fF moved to ground at both ends, with the varactor, bias, logic supplies, buffer and divider still schematics with estimated wire loads. Limits are the specification's, except the rows marked as the project's own. Phase noise is an estimate from the impulse sensitivity function and .noise densities, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | Worst figure | At | Netlist | Run |
 |---|---|---|---|---|---|
@@ -90,45 +90,49 @@ The figures below come from `signoff run` in the clean-clone CI run of commit b6
 | Phase noise at tt (stretch) | at most -118 dBc/Hz | -115.8 dBc/Hz, missed | tt | extracted core | CI run |
 | Lowest frequency, code 31 at vtune 0.3 V | at most 2.36 GHz | 2.2908 GHz | ss_cold_lowcap | extracted core | CI run |
 | Highest frequency, code 0 at vtune 1.5 V | at least 2.52 GHz | 2.5740 GHz | ss_hot | extracted core | CI run |
-| Least overlap of adjacent bands | at least 0 MHz | 21.69 MHz | ss_hot | extracted core | CI run |
-| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 2.153 | tt, sample 7 | extracted core with mismatch | CI run |
+| Least overlap of adjacent bands | at least 0 MHz | 21.73 MHz | ss_hot | extracted core | CI run |
+| Least overlap as a share of the step, 8 mismatch samples | at least 0.3 | 2.153 | tt, sample 8 | extracted core with mismatch | CI run |
 | Differential peak amplitude, code 31 | at least 0.8 V | 0.901 V | ss_hot | extracted core | CI run |
-| Start-up to 90% of final amplitude | at most 200 ns | 69.8 ns | ss_hot | extracted core | CI run |
+| Start-up to 90% of final amplitude | at most 200 ns | 69.9 ns | ss_hot | extracted core | CI run |
 | Largest voltage across any device's terminals | at most 1.98 V | 2.12 V, missed | ff_cold | extracted core | CI run |
 | Tail saturation margin over the cycle | at least 0 V | 0.098 V | ss_cold | extracted core | CI run |
 | Supply power of the whole IP | at most 18 mW | 7.22 mW | tt | extracted core | CI run |
 | First search decision, VCO 100 MHz above and below target | correct | correct | every corner | extracted core | CI run |
-| Whole search on transistors, 8-cycle window | at most 80 MHz | 31.0 MHz | tt | extracted core | CI run |
+| Whole search on transistors, 8-cycle window | at most 80 MHz | 30.3 MHz | tt | extracted core | CI run |
 | Buffer phase margin | at least 45 deg | 57.2 deg | ss_cold_lowcap | schematic | CI run |
 | Buffer self-bias settling after its supply | at most 200 ns | 11.5 ns | ss_cold | schematic | CI run |
 | div16 a sixteenth at the top of the band (project's own) | exact | exact | every corner | extracted core | CI run |
 | div16 a sixteenth at 2.9 GHz, 0.4 V a side (project's own) | exact | exact | every corner | schematic | CI run |
-| First count window after power-up against the settled code (project's own) | at most 2 MHz | 0.47 MHz | ss_cold_lowcap | extracted core | CI run |
+| First count window after power-up against the settled code (project's own) | at most 2 MHz | 0.97 MHz | tt | extracted core | CI run |
+| Restart to 90% of the amplitude after en was low for 150 ns (project's own) | at most 200 ns | 70.7 ns | ss_hot | extracted core | CI run |
+| Amplitude as vco_cal's first count window opens after a 100 ns supply ramp, against steady (project's own) | at least 0.9 | 0.995 | tt | extracted core | CI run |
+| Frequency over that window against the 300 periods after it (project's own) | at most 2 MHz | 0.39 MHz | ff_cold | extracted core | CI run |
+| tail_bias against the reference over that window (project's own) | at most 2 mV | 0.47 mV | ff_cold | extracted core | CI run |
 | Varactor inflection from vtune 0.9 V (project's own) | at most 60 mV | 23 mV | ss_hot | schematic | CI run |
 | Varactor replica current (project's own) | 24.8 to 30.3 uA | 25.30 uA | ss_cold | schematic | CI run |
 | Replica source headroom over its Vdsat (project's own) | at least 0 V | 0.027 V | ss_cold | schematic | CI run |
 | vdd minus vgb (project's own) | at least 0.2 V | 0.086 V, missed | ss_cold | schematic | CI run |
-| tail_bias step when b4 is set (project's own) | at most 10 mV | 2.34 mV | ss_cold_lowcap | extracted core | CI run |
-| Least tuning gain of code 31 between tunes 0.1 V apart, 0.3 to 1.5 V (project's own) | at least 2 MHz/V | 4.18 MHz/V | ss_hot | extracted core | CI run |
-| Varactor C(V) climb back over the gate swing (project's own) | at most 0.5 fF | 0.0002 fF | ff_cold | schematic | CI run |
+| tail_bias step when b4 is set (project's own) | at most 10 mV | 2.37 mV | ss_cold_lowcap | extracted core | CI run |
+| Least tuning gain of code 31 between tunes 0.1 V apart, 0.3 to 1.5 V (project's own) | at least 2 MHz/V | 4.14 MHz/V | ss_hot | extracted core | CI run |
+| Varactor C(V) climb back over the gate swing (project's own) | at most 0.5 fF | 0.0001 fF | ss_cold | schematic | CI run |
 | Logic supply loop phase margin (project's own) | at least 45 deg | 62.0 deg | tt | schematic | CI run |
-| Core alone, differential peak on code 31 | at least 0.8 V | 0.931 V | ss_hot | extracted core | CI run, core configuration |
+| Core alone, differential peak on code 31 | at least 0.8 V | 0.924 V | ss_hot | extracted core | CI run, core configuration |
 | Model search, worst code error at 2.402, 2.440 and 2.480 GHz | at most 1 code | 1 code | ss_cold | model | CI run |
-| Model frequency against the transistors, every code | at most 0.5% | 0.144% | ss_cold | model against extracted core | CI run |
+| Model frequency against the transistors, every code | at most 0.5% | 0.142% | ss_cold | model against extracted core | CI run |
 | Logic bench failures around the model | 0 | 0 | | RTL in Icarus | CI run |
 | Unknown outputs after reset | 0 | 0 | | RTL in Icarus | CI run |
 | Routing violations after the OpenROAD flow | 0 | 0 | | routed netlist | CI run |
 | Worst slack, slow corner, 5% derate | at least 0 ns | 0.491 ns (hold) | ss, -40 C, 1.60 V | routed netlist | CI run |
 | Worst slack, fast corner, 5% derate | at least 0 ns | 0.157 ns (hold) | ff, -40 C, 1.95 V | routed netlist | CI run |
 
-The bands bench steps its transient at up to 15 ps, which reads every frequency 0.3 to 0.4% low against 5 ps, and starts from the enabled operating point, which reads 1.4 to 11.0 MHz low against a settled power-up (first bench in the same CI run). Both make the lowest frequency look better and the highest look worse than they are. The bottom of the band at ss_cold_lowcap would still sit near 2.31 GHz, inside its limit.
+The bands bench steps its transient at up to 15 ps, which reads every frequency 0.3 to 0.4% low against 5 ps, and starts from the enabled operating point, which reads 0.6 to 8.6 MHz low against a settled power-up (first bench in the same CI run). Both make the lowest frequency look better and the highest look worse than they are. The bottom of the band at ss_cold_lowcap would still sit near 2.31 GHz, inside its limit.
 
 ## Limits and open items
 
 These items are not met or not built yet. Each is listed in the project's pending list with its best figure.
 
-- Device stress. At ff_cold some devices see up to 2.12 V against the specification's 1.98 V limit (stress bench in the clean-clone CI run of b6966af, extracted core), and at 1.98 V up to 2.18 V at fs and cold (`make crossings`, see `doc/crossings.md`). In steady oscillation the tank devices stay within 1.98 V, and the buffer and divider, on their regulated logic supplies, within 1.881 V. The excess comes from bank-code changes: a select inverter inside the core overshoots the supply when its bit rises through the bit driver's resistance, and a bank bias line dips below vss. A rework of the bank select that re-drives each bit from a lower supply brought the figure to 1.986 V in two attempts that were not landed, because they made every whole-circuit simulation about 1.8 times as long. Expect the worst stress at 1.98 V while the band code changes.
-- Varactor bias headroom. At the slow, cold corners vgb sits 0.086 V below the 1.62 V supply, short of the 0.2 V that the project asks for (cv bench in the clean-clone CI run of b6966af, schematic). The replica's current source still keeps 27 mV over its Vdsat. vgb is vmid plus the varactor's C(V) inflection voltage, and no nfet_01v8 varactor gate length lowers that inflection enough to give 0.2 V (three attempts in the failure notes), so this figure is the varactor's own.
+- Device stress. At ff_cold some devices see up to 2.12 V against the specification's 1.98 V limit (stress bench in the clean-clone CI run of ba8ce07, extracted core), and at 1.98 V up to 2.18 V at fs and cold (`make crossings`, see `doc/crossings.md`). In steady oscillation the tank devices stay within 1.98 V, and the buffer and divider, on their regulated logic supplies, within 1.881 V. The excess comes from bank-code changes: a select inverter inside the core overshoots the supply when its bit rises through the bit driver's resistance, and a bank bias line dips below vss. A rework of the bank select that re-drives each bit from a lower supply brought the figure to 1.986 V in two attempts that were not landed, because they made every whole-circuit simulation about 1.8 times as long. Expect the worst stress at 1.98 V while the band code changes.
+- Varactor bias headroom. At the slow, cold corners vgb sits 0.086 V below the 1.62 V supply, short of the 0.2 V that the project asks for (cv bench in the clean-clone CI run of ba8ce07, schematic). The replica's current source still keeps 27 mV over its Vdsat. vgb is vmid plus the varactor's C(V) inflection voltage, and no nfet_01v8 varactor gate length lowers that inflection enough to give 0.2 V (three attempts in the failure notes), so this figure is the varactor's own.
 - Frequency after a fast power-up. After a 100 ns supply ramp with en raised 200 ns later, the varactor gate bias is still charging when the start window closes at ff_cold. Over vco_cal's first count window code 16 then reads 3.2 MHz above its value 6 us after the ramp and falls about 2 MHz per us, against 0.6 MHz at tt (scratch runs of the power-up deck to 6 us, extracted core). The amplitude and the tail bias are settled by then (powerup bench). The pending list keeps this open.
 - Phase noise stretch. The estimate at tt is -115.8 dBc/Hz against the stretch goal of -118 dBc/Hz (pnoise bench in the same CI run). The tail mirror device is the largest single source (see the noise plot).
 
