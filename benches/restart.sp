@@ -25,9 +25,9 @@ Ren en_source en 100
 
 * Kicks
 * A strong one brings the tank near full amplitude within a few tens of
-* nanoseconds. The tank has
-* rung down to nothing when en rises again, so a second kick of the size of
-* its thermal noise restarts it, as in the start-up bench.
+* nanoseconds. The tank has rung down to nothing when en rises again, so a
+* second kick of the size of its thermal noise restarts it, as in the
+* start-up bench.
 Ikick outp outn PWL(0 0 1n 0 1.05n 2m 1.25n 2m 1.3n 0 230n 0 230.05n 1u 230.1n 0)
 
 * The tank, bias and buffer, with the divider's clock load
